@@ -1,0 +1,36 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM_HOME := $(CURDIR)/build/home
+CONFIG := signoff/sustrio.toml
+
+LEAVES := lna tripler lo_amp mixer ifamp detector test_switch bias
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+.PHONY: all netlists channel sim test signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem runs that start together need their own HOME with a .xschem folder
+build/xschem/%.spice: xschem/%.sch xschem/coil.sym
+	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	  -o build/xschem -N $*.spice $<
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
+
+channel: netlists
+	signoff sim $(CONFIG) channel --corner tt
+
+sim: netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
+
+test:
+	python3 -m pytest -q tests
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
