@@ -2,6 +2,10 @@
 .include spice/lo_chain.spice
 .include spice/sustrio.spice
 
+* the operating point fails at fast_hot at the default vntol and abstol; 10 uV and 10 pA are
+* still far below the rf and if levels read here
+.option vntol=1e-5 abstol=1e-11
+
 xdut rf_in lo_in_p lo_in_n if_p if_n atest tone det_en tone_en vcc_ok vcc vdd_if 0 sustrio
 
 * supplies

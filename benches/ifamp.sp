@@ -1,0 +1,145 @@
+ifamp third harmonic at 2 MHz, gain and input noise
+.option method=gear
+
+* 10 Tohm from every node to ground lets the operating point converge at slow_cold, where the
+* pseudo-resistor midpoints are otherwise floating. It is far above every impedance in the loop.
+.option rshunt=1e13
+
+* supplies and bias
+* both supplies ramp up in 1 us, so the run starts with the power-on precharge
+vdd vdd_if 0 pwl(0 0 1u {vdd_if})
+vcc vcc 0 pwl(0 0 1u {vdd})
+* bias cell, other outputs into 0.85 V
+xbias ib_lna ib_trip ib_loamp ib_mix ib_det ibias vcc vdd_if 0 bias
+vlna ib_lna 0 0.85
+vtrip ib_trip 0 0.85
+vloamp ib_loamp 0 0.85
+vmixb ib_mix 0 0.85
+vdet ib_det 0 0.85
+rok vdd_if vcc_ok 1k
+
+* mixer output: 60 ohm a side from vcc less 0.1 V
+vmix mix 0 pwl(0 0 1u {vdd-0.1})
+vsp sp mix dc 0 sin(0 43m 2e6 12u 0 0)
+vsn sn mix dc 0 sin(0 43m 2e6 12u 0 180)
+rmp sp ifm_p 60
+rmn sn ifm_n 60
+
+xamp ifm_p ifm_n tone_in if_p if_n vcc_ok vdd_if 0 ibias ifamp
+
+* tone switch off
+xsw tone tone_in 0 vdd_if 0 test_switch
+rtone tone 0 50
+
+* load
+rload if_p if_n 10k
+cloadp if_p 0 2p
+cloadn if_n 0 2p
+
+* noise copy: the ota with the ifamp feedback network rebuilt from the same devices
+* the noise input is a series source at one gate, so inoise is the ota input noise
+* ideal 1 GH chokes hold the gates at ref in the operating point, open above 1 kHz
+vdd2 nvdd 0 {vdd_if}
+vcc2 nvcc 0 {vdd}
+vmix2 nmix 0 {vdd-0.1}
+xnbias nb_lna nb_trip nb_loamp nb_mix nb_det nbias nvcc nvdd 0 bias
+vnlna nb_lna 0 0.85
+vntrip nb_trip 0 0.85
+vnloamp nb_loamp 0 0.85
+vnmixb nb_mix 0 0.85
+vndet nb_det 0 0.85
+xnb nbias nbias 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnr1 nvdd nref 0 rhigh w=1e-6 l=73e-6 m=1 b=0
+xnr2 nref 0 0 rhigh w=1e-6 l=73e-6 m=1 b=0
+xncr nref 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
+rnmp nmix nm_p 60
+rnmn nmix nm_n 60
+xnota ngq ngn nref 0 nvdd nbias ncm no_p no_n ncm nvdd 0 ota
+vnin ngq ngp dc 0 ac 1
+xncip nm_p ngp cap_cmim w=25.8e-6 l=25.8e-6 m=1
+xncin nm_n ngn cap_cmim w=25.8e-6 l=25.8e-6 m=1
+xncfp ngp no_n cap_cmim w=11.55e-6 l=11.55e-6 m=1
+xncfn ngn no_p cap_cmim w=11.55e-6 l=11.55e-6 m=1
+xnrp1 ngp ngp npr1 npr1 sg13_lv_pmos w=0.15u l=6u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnrp2 npr1 npr1 no_n no_n sg13_lv_pmos w=0.15u l=6u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnrn1 ngn ngn npr2 npr2 sg13_lv_pmos w=0.15u l=6u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnrn2 npr2 npr2 no_p no_p sg13_lv_pmos w=0.15u l=6u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnsp1 ngp 0 nref 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsp2 ngp nvdd nref nvdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsn1 ngn 0 nref 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsn2 ngn nvdd nref nvdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnso1 no_p 0 no_n 0 sg13_lv_nmos w=20u l=0.13u ng=4 m=1 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xnso2 no_p nvdd no_n nvdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xnct 0 ngp cap_cmim w=11.55e-6 l=11.55e-6 m=1
+xncd 0 ngn cap_cmim w=11.55e-6 l=11.55e-6 m=1
+xncwgp ngp 0 cparasitic C=5f
+xncwgn ngn 0 cparasitic C=5f
+xncwop no_p 0 cparasitic C=20f
+xncwon no_n 0 cparasitic C=20f
+rnload no_p no_n 10k
+cnloadp no_p 0 2p
+cnloadn no_n 0 2p
+lnbp nref ngp 1g
+lnbn nref ngn 1g
+.nodeset v(npr1)=0.6 v(npr2)=0.6
+
+.control
+set num_threads=1
+
+* ota input noise at 1 MHz
+noise v(no_p, no_n) vnin dec 20 1e5 1e8
+* point 20 of the sweep is 1 MHz
+setplot noise1
+let nv = inoise_spectrum[20] * 1e9
+echo "noise_nv = $&nv"
+
+save if_p if_n ifm_p ifm_n
+
+* 2 MHz at 0.8 Vpp differential output, DFT over ten whole cycles after the precharge
+tran 1n 20u 14u 1n
+let vo = v(if_p) - v(if_n)
+let vi = v(ifm_p) - v(ifm_n)
+let w1 = 2 * pi * 2e6
+let oc1 = vo * cos(w1 * time)
+let os1 = vo * sin(w1 * time)
+let oc3 = vo * cos(3 * w1 * time)
+let os3 = vo * sin(3 * w1 * time)
+let ic1 = vi * cos(w1 * time)
+let is1 = vi * sin(w1 * time)
+meas tran ioc1 integ oc1 from=15u to=20u
+meas tran ios1 integ os1 from=15u to=20u
+meas tran ioc3 integ oc3 from=15u to=20u
+meas tran ios3 integ os3 from=15u to=20u
+meas tran iic1 integ ic1 from=15u to=20u
+meas tran iis1 integ is1 from=15u to=20u
+meas tran vomax max vo from=15u to=20u
+meas tran vomin min vo from=15u to=20u
+let out1 = sqrt(ioc1^2 + ios1^2)
+let out3 = sqrt(ioc3^2 + ios3^2)
+let in1 = sqrt(iic1^2 + iis1^2)
+let hd3 = 20 * log10(out3 / out1)
+let gain = 20 * log10(out1 / in1)
+let vpp = vomax - vomin
+echo "hd3_dbc = $&hd3"
+echo "gain_db = $&gain"
+echo "out_vpp = $&vpp"
+
+* 20 MHz at small signal, twenty whole cycles
+alter @vsp[sin] = [ 0 4m 20e6 12u 0 0 ]
+alter @vsn[sin] = [ 0 4m 20e6 12u 0 180 ]
+tran 0.5n 16u 14u 0.5n
+let vo = v(if_p) - v(if_n)
+let vi = v(ifm_p) - v(ifm_n)
+let w20 = 2 * pi * 20e6
+let oc = vo * cos(w20 * time)
+let os = vo * sin(w20 * time)
+let ic = vi * cos(w20 * time)
+let is = vi * sin(w20 * time)
+meas tran toc integ oc from=15u to=16u
+meas tran tos integ os from=15u to=16u
+meas tran tic integ ic from=15u to=16u
+meas tran tis integ is from=15u to=16u
+let gain20 = 20 * log10(sqrt(toc^2 + tos^2) / sqrt(tic^2 + tis^2))
+echo "gain20_db = $&gain20"
+.endc
+.end

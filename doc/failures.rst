@@ -1,0 +1,97 @@
+Design failures
+===============
+
+Each failure met while the first cut of the channel was designed, with its cause and its fix. Open ones stay open here and on the pending list.
+
+Bias
+----
+
+Reference current far off
+   The hv PMOS reference at W/L = 8/2 um gave 37 uA in place of 100 uA, with a Vsg near 1.46 V. The thick-oxide device needs a much larger W/L. Fixed with W/L = 60/0.6 um, which holds 100 uA within 2% down to 0.41 V across an output device.
+
+Output spread too wide with an rppd reference
+   An rppd reference gave 68, 89 and 116 uA at slow_cold, tt and fast_hot, which put the mixer's load drop at 0.18 V at fast_hot. Fixed with an rsil reference resistor, whose rising temperature coefficient offsets the supply and Vsg. The outputs now sit near 86, 102 and 120 uA.
+
+LNA
+---
+
+Undamped interstage tanks
+   The first 100 pH tanks peaked near 85 GHz with up to 48 dB of gain, an oscillation risk. Fixed by retuning the coils and placing rppd damping across each tank.
+
+Early compression
+   The LNA compressed at 130 to 180 mV at rfm. Stage 2 had no degeneration, and a small output capacitor divided the signal against the mixer input, so the stage 2 collector swung 0.5 V. Fixed with an unbypassed emitter coil on stage 2, a 16 x 16 um output capacitor and four emitters at 3.7 mA.
+
+Series step-up coil at the output
+   A series coil between the LNA and the mixer raised the source impedance seen by the mixer's nonlinear input and made compression worse. It was removed.
+
+Compression search without a crossing
+   At fast_hot the drive sweep of the LNA bench never reached 1 dB of compression and printed a zero. The sweep now reaches 0.15 V, and the bench prints a plain line in place of a number when no crossing is found.
+
+Mixer
+-----
+
+LO too weak in the mixer bench
+   Driven through 200 ohm alone, the quad's input capacitance left 0.05 V at lo_p. A bare coil gave LO peaks of vcc + 0.29 V from the harmonics and a Vbc of 0.5 V. The bench now drives the port through a 70 pH tank with 50 fF to vcc.
+
+Conversion gain and Vbc (open)
+   The conversion gain from rfm to ifm is -1.8 dB at tt against a plan value of -1 dB, and the quad reaches a forward Vbc of 0.40 to 0.45 V at the LO peaks. The load is held by the 0.15 V drop and the quad's Vbc, and less degeneration costs the input 1 dB point. The channel still meets its row with margin. The vbc_max row stands on the pending list.
+
+LO chain
+--------
+
+Tanks mistuned
+   lo3 first reached only 14 mV and lo_p 12 mV, because the differential tuning capacitors were sized as if each side saw them alone and the parasitics were underestimated. The tanks resonated at 45 and 53 GHz. Fixed with an AC sweep of the tank impedance in the bench, lo3 coils of 60 pH and tuning capacitors of 38 and 21 fF.
+
+Mirror tail without headroom at slow_cold
+   An npn mirror tail under the LO amplifier needs 3 Vbe plus the swing below vcc + 0.8 V, which asks for a Vbe of at most 0.8 V at -20 C. npn13G2 gives 0.87 V at 0.3 mA. The tail is now a resistor fed from a base bias one Vbe plus 0.12 V above ground, so the current follows a resistor ratio.
+
+LO amplifier input Vbc at slow_cold
+   The input pair reached a forward Vbc of 0.45 V at slow_cold. Fixed by cutting the base level shift from 0.22 V to 0.12 V and lowering the tail resistor to keep the current.
+
+Tripler bias regulator Vce
+   The shunt regulator of the pair bias saw 1.40 V from collector to emitter. A diode in its collector fixed the Vce and then put its Vbc at 0.39 V, so the diode has four emitters.
+
+Tripler Vce after the bias change
+   After the rsil reference raised the fast_hot currents, the tripler pair reached 1.387 V at fast_hot. Fixed with a pair bias one Vbe plus 0.62 V and a 170 ohm tail.
+
+Detector
+--------
+
+det above its window at fast_hot
+   det reached 0.928 V at fast_hot, above the 0.9 V limit set for the 1.2 V test switch. The level-shift ratio was cut from 0.62 to 0.59.
+
+Stale drive calibration
+   The detector bench's drive, calibrated at tt, left the LO port at 0.075 and 0.19 V after the mixer changed. The bench now trims both drive levels at each corner with short runs before the main run.
+
+Meter behind the test switch unsettled
+   With pass devices of 2 and 4 um the test switch had 2 kohm at tt and about 13 kohm at slow_cold with det near mid-rail. Against the 20 pF meter the reading at atest was 40% short at slow_cold. The pass devices are now 20 and 40 um wide, and the detector bench runs 60 ns a phase.
+
+IF amplifier
+------------
+
+Open-loop gain too low
+   With an L = 0.5 um input pair and no cascode, the OTA reached only about 42 dB, which left 13.3 dB mid band and 12.9 dB at 20 MHz. Fixed with an NMOS cascode and 100 kohm stage 1 resistors.
+
+CMFB loop could not be broken
+   The common-mode loop was internal to the OTA, so the loop bench could not open it. cm_in and cm_out are now separate ports, joined in the IF amplifier.
+
+CM phase margin of 9.5 degrees
+   The stage 1 common-mode node was high impedance at high frequency and resonated. A 0.2 pF capacitor across each stage 1 CM resistor fixed it.
+
+Output common mode low
+   The output common mode sat 30 to 70 mV low with the CMFB saturated, because the fixed sink took too large a share. The fixed sink was cut to 0.22 mA, leaving about 0.5 mA to a short-L CMFB sink.
+
+Start-up offset under mismatch
+   With mismatch the start-up error reached 58 mV at tt and 187 mV at slow_cold, because the shorting gates at mid-rail were too weak to hold the OTA's offset off Cf during precharge. The output short is now 20 um and the stage 1 short 10 um wide, giving 24 mV in the worst sample.
+
+HD3 margin at fast_hot
+   HD3 was -60.1 dBc at fast_hot, set by the nonlinear gate capacitance of a single 12 um pseudo-resistor. Two 6 um devices in series give -63.9 dBc.
+
+Precharge hold too short
+   The hold lasted only 2.3 to 3.6 us. The ramp capacitor was raised from 5.4 to 9 pF.
+
+OTA input noise (open)
+   The input noise at 1 MHz is 5.2 nV/rtHz at tt and 6.3 at fast_hot, above the 5 nV/rtHz target. Flicker and thermal noise of the input pair and the PMOS loads dominate. No row holds it, and it is listed here until the IF amplifier is reworked.
+
+Input drift through the pseudo-resistors (open)
+   In a 20 ms idle run the gate leakage of the input pair, 22 pA at tt and 170 pA at fast_hot, flows through pseudo-resistors far above 5 Gohm. The gates drift down, to 0.40 V at fast_hot, and at tt the output collapses to 0.07 V by 19 ms. No bench ran that long, so no row showed it.

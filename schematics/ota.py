@@ -1,0 +1,51 @@
+from schematic import Sheet
+
+SYMBOL = True
+PORTS = [("in", "in_p"), ("in", "in_n"), ("in", "ref"), ("in", "hold"), ("in", "hold_b"), ("in", "bias"),
+             ("in", "cm_in"), ("out", "out_p"), ("out", "out_n"), ("out", "cm_out"), ("inout", "vdd"), ("inout", "gnd")]
+
+
+def sheet():
+    s = Sheet("ota", PORTS)
+    s.mos("sg13_lv_nmos", "XM1", "x1", "in_p", "tail", "gnd", 160, 0.5, 16, "input pair: area for flicker at 1 MHz, near weak inversion for the 0.6 V input CM")
+    s.mos("sg13_lv_nmos", "XM2", "x2", "in_n", "tail", "gnd", 160, 0.5, 16, "input pair half")
+    s.mos("sg13_lv_nmos", "XM21", "d1", "vbc", "x1", "gnd", 160, 0.25, 16, "cascode: stage 1 gain, input pair gds is high at L 0.5u")
+    s.mos("sg13_lv_nmos", "XM22", "d2", "vbc", "x2", "gnd", 160, 0.25, 16, "cascode half")
+    s.resistor("rhigh", "XR5", "vdd", "vbc", 1, 39, "cascode bias divider top 54k: vbc 0.78 V")
+    s.resistor("rhigh", "XR6", "vbc", "gnd", 1, 73, "cascode bias divider bottom 100k")
+    s.cmim("XC5", "vbc", "gnd", 25.8, 25.8, "vbc decoupling 1 pF")
+    s.mos("sg13_lv_nmos", "XM5", "tail", "bias", "gnd", "gnd", 200, 1, 20, "tail: 50x ibias, about 1.1 mA")
+    s.mos("sg13_lv_pmos", "XM3", "d1", "cmg", "vdd", "vdd", 200, 1.5, 20, "stage 1 load 0.57 mA: long L for low gm and flicker")
+    s.mos("sg13_lv_pmos", "XM4", "d2", "cmg", "vdd", "vdd", 200, 1.5, 20, "stage 1 load half")
+    s.resistor("rhigh", "XR1", "d1", "cmg", 1, 73, "100k: CM sense of the stage 1 loads")
+    s.resistor("rhigh", "XR2", "d2", "cmg", 1, 73, "100k: CM sense half")
+    s.cmim("XC6", "d1", "cmg", 11.55, 11.55, "0.2 pF: keeps the stage 1 CM node low impedance at high frequency")
+    s.cmim("XC7", "d2", "cmg", 11.55, 11.55, "0.2 pF half")
+    s.mos("sg13_lv_pmos", "XM6", "out_p", "d1", "vdd", "vdd", 100, 0.5, 10, "stage 2 about 0.75 mA: short L keeps the Miller node light")
+    s.mos("sg13_lv_pmos", "XM7", "out_n", "d2", "vdd", "vdd", 100, 0.5, 10, "stage 2 half")
+    s.cmim("XCC1", "d1", "zc1", 27, 27, "Miller cap 1.1 pF: loop crossover above 60 MHz")
+    s.cmim("XCC2", "d2", "zc2", 27, 27, "Miller cap half")
+    s.resistor("rppd", "XRZ1", "zc1", "out_p", 2, 2.4, "nulling R 350: zero near the output pole")
+    s.resistor("rppd", "XRZ2", "zc2", "out_n", 2, 2.4, "nulling R half")
+    s.mos("sg13_lv_nmos", "XM8", "out_p", "bias", "gnd", "gnd", 36, 1, 4, "fixed sink 0.22 mA")
+    s.mos("sg13_lv_nmos", "XM9", "out_n", "bias", "gnd", "gnd", 36, 1, 4, "fixed sink half")
+    s.mos("sg13_lv_nmos", "XM10", "out_p", "cmc", "gnd", "gnd", 40, 0.5, 4, "CMFB sink 8x XM15, about 0.5 mA: short L keeps the cmc pole high")
+    s.mos("sg13_lv_nmos", "XM11", "out_n", "cmc", "gnd", "gnd", 40, 0.5, 4, "CMFB sink half")
+    s.resistor("rhigh", "XR3", "out_p", "cm_out", 1, 73, "100k CM sense, light next to 10k load")
+    s.resistor("rhigh", "XR4", "out_n", "cm_out", 1, 73, "100k CM sense half")
+    s.cmim("XC3", "out_p", "cm_out", 5.8, 5.8, "50 fF lead across the sense R")
+    s.cmim("XC4", "out_n", "cm_out", 5.8, 5.8, "50 fF lead half")
+    s.mos("sg13_lv_nmos", "XM12", "cpd", "cm_in", "ctail", "gnd", 20, 0.5, 4, "CMFB pair, 50 uA a side")
+    s.mos("sg13_lv_nmos", "XM13", "cpr", "ref", "ctail", "gnd", 20, 0.5, 4, "CMFB pair half on ref")
+    s.mos("sg13_lv_nmos", "XM14", "ctail", "bias", "gnd", "gnd", 20, 1, 4, "CMFB tail 5x ibias, 0.1 mA")
+    s.mos("sg13_lv_pmos", "XM16", "cpd", "cpd", "vdd", "vdd", 20, 0.5, 4, "mirror diode")
+    s.mos("sg13_lv_pmos", "XM17", "cmc", "cpd", "vdd", "vdd", 20, 0.5, 4, "mirror to the sink diode")
+    s.mos("sg13_lv_pmos", "XM18", "cpr", "cpr", "vdd", "vdd", 20, 0.5, 4, "diode to balance the pair")
+    s.mos("sg13_lv_nmos", "XM15", "cmc", "cmc", "gnd", "gnd", 5, 0.5, 1, "sink diode: low impedance keeps the CM pole high")
+    s.mos("sg13_lv_nmos", "XM19", "d1", "hold", "d2", "gnd", 10, 0.13, 2, "stage 1 short during hold: low R against stage 2 offset at slow_cold")
+    s.mos("sg13_lv_pmos", "XM20", "d1", "hold_b", "d2", "vdd", 10, 0.13, 2, "stage 1 short, p side")
+    s.wire("XCW1", "out_p", "20f")
+    s.wire("XCW2", "out_n", "20f")
+    s.wire("XCW3", "d1", "10f")
+    s.wire("XCW4", "d2", "10f")
+    return s
