@@ -35,6 +35,11 @@ rload if_p if_n 10k
 cload_p if_p 0 2p
 cload_n if_n 0 2p
 
+* the if amplifier starts where its precharge leaves it at power-up. Without these values the
+* operating point lands in the all-off state, which the precharge rules out on silicon; the
+* if_cm_v row shows that the amplifier is in its working state during the run
+.ic v(xdut.xifamp.gp)={vdd_if/2-0.04} v(xdut.xifamp.gn)={vdd_if/2-0.04} v(if_p)={vdd_if/2} v(if_n)={vdd_if/2}
+
 .control
 set num_threads=1
 tran 0.5p 10n 0 0.5p

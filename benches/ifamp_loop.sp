@@ -20,7 +20,8 @@ xdiode ibias ibias 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68
 
 * reference divider as in ifamp
 xr1 vdd_if ref 0 rhigh w=1e-6 l=73e-6 m=1 b=0
-xr2 ref 0 0 rhigh w=1e-6 l=73e-6 m=1 b=0
+xr2 ref refl 0 rhigh w=1e-6 l=5e-6 m=1 b=0
+xr30 refl 0 0 rhigh w=1e-6 l=68e-6 m=1 b=0
 xcr ref 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 
 * mixer output impedance
@@ -44,10 +45,26 @@ xcip ifm_p gp cap_cmim w=25.8e-6 l=25.8e-6 m=1
 xcin ifm_n gn cap_cmim w=25.8e-6 l=25.8e-6 m=1
 xcfp gp fb_n cap_cmim w=11.55e-6 l=11.55e-6 m=1
 xcfn gn fb_p cap_cmim w=11.55e-6 l=11.55e-6 m=1
-xrp1 gp gp pr1 pr1 sg13_lv_pmos w=0.15u l=6u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xrp2 pr1 pr1 fb_n fb_n sg13_lv_pmos w=0.15u l=6u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xrn1 gn gn pr2 pr2 sg13_lv_pmos w=0.15u l=6u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xrn2 pr2 pr2 fb_p fb_p sg13_lv_pmos w=0.15u l=6u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrp1 gp xfg_p pr1 pr1 sg13_lv_pmos w=0.15u l=6u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrp2 pr1 xfm_p fb_n fb_n sg13_lv_pmos w=0.15u l=6u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrn1 gn xfg_n pr2 pr2 sg13_lv_pmos w=0.15u l=6u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrn2 pr2 xfm_n fb_p fb_p sg13_lv_pmos w=0.15u l=6u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfp1 vdd_if gp xfg_p 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xfp2 vdd_if pr1 xfm_p 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xfn1 vdd_if gn xfg_n 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xfn2 vdd_if pr2 xfm_n 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xkp1 xfg_p xvctl 0 0 sg13_lv_nmos w=0.15u l=6u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkp2 xfm_p xvctl 0 0 sg13_lv_nmos w=0.15u l=6u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkn1 xfg_n xvctl 0 0 sg13_lv_nmos w=0.15u l=6u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkn2 xfm_n xvctl 0 0 sg13_lv_nmos w=0.15u l=6u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xst xstail ibias 0 0 sg13_lv_nmos w=0.5u l=2u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsp xsa gp xstail 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsn xsa gn xstail 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsr xsb refl xstail 0 sg13_lv_nmos w=8u l=0.5u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xla xsa xsa vdd_if vdd_if sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlb xsb xsb vdd_if vdd_if sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlm xvctl xsb vdd_if vdd_if sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrc xvctl 0 0 rhigh w=1e-6 l=365e-6 m=1 b=0
 xsp1 gp 0 ref 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsp2 gp vdd_if ref vdd_if sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsn1 gn 0 ref 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -70,11 +87,11 @@ rload fb_p fb_n 10k
 cloadp fb_p 0 2p
 cloadn fb_n 0 2p
 
-* input bias held at ref, the state left by the precharge
+* input bias held at refl, where the gate servo settles
 * the pseudo-resistors cannot fix the inputs in an operating point against gate leakage, so ideal
 * 1 GH chokes hold them at ref. Above 1 kHz they are open next to the pseudo-resistors.
-lbp ref gp 1g
-lbn ref gn 1g
+lbp refl gp 1g
+lbn refl gn 1g
 .nodeset v(pr1)=0.6 v(pr2)=0.6
 
 .control

@@ -86,20 +86,43 @@ Second reading
    * - 1
      - serious
      - During precharge the OTA is open loop, so an input offset of a few millivolts drives the output to a rail and charges Cf, which the pseudo-resistors then discharge over milliseconds.
-     - See the status below.
-     - See the status below.
+     - The first-stage outputs and if_p to if_n are shorted during precharge, and these shorts open after the input switches.
+     - ifamp_startup under 10 fixed-seed mismatch samples (project row ifamp_startup_mismatch)
    * - 2
      - serious
      - The precharge hold had no defined start, so a slow vcc ramp ended it early and left the OTA inputs displaced for milliseconds.
      - vcc_ok is a pin of the channel, raised by the controller once both supplies are within 5%, and the hold is timed from it.
-     - See the status below.
+     - ifamp_vccramp bench with vcc ramped over 1 ms (project row ifamp_vccramp)
    * - 3
      - serious
      - The node between the tone switch and the injection capacitor floated while tone_en was low, so enabling the tone stepped the IF output by a large fraction of its range.
      - The test switch grounds its output through an NMOS while it is off, and the tester tone is specified at 0 V DC.
-     - See the status below.
+     - ifamp_tone bench, which closes the transistor switch on the grounded node
    * - 4
      - serious
      - No transistor bench closed either test switch, so swapped gate connections would pass every row.
      - The detector row is read at atest through the transistor switch with the meter load, and a transistor run with tone_en high checks the tone gain.
-     - See the status below.
+     - detector bench (detector row read at atest) and ifamp_tone bench (project row tone_gain)
+
+Found during design
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Tag
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - fatal
+     - The input pair's gate leakage (22 pA at tt, 170 pA at fast_hot) cannot pass through diode-connected pseudo-resistors of at least 5 Gohm at a small drop. After 20 ms idle the gates sat at 0.26 V and the output collapsed at tt.
+     - Pseudo-resistor gates driven from source followers, with a slow common-mode servo that holds the gates 41 mV below the reference. The pseudo-resistance falls to 0.13 to 1.25 Gohm, below the planned 5 Gohm, which stays open in the design failures.
+     - ifamp_settle bench (project row ifamp_settle, 20 ms idle at every corner)
+   * - D2
+     - serious
+     - The test switch with 2 and 4 um pass devices had about 13 kohm at slow_cold with det near mid-rail, so the 20 pF meter at atest read 40% short.
+     - Pass devices 20 and 40 um wide.
+     - detector bench, read at atest

@@ -12,6 +12,15 @@ Reference current far off
 Output spread too wide with an rppd reference
    An rppd reference gave 68, 89 and 116 uA at slow_cold, tt and fast_hot, which put the mixer's load drop at 0.18 V at fast_hot. Fixed with an rsil reference resistor, whose rising temperature coefficient offsets the supply and Vsg. The outputs now sit near 86, 102 and 120 uA.
 
+Channel
+-------
+
+Operating point at fast_hot
+   The whole-channel operating point failed at fast_hot, and at tt it converged only through ngspice's transient fallback. The channel bench now runs with vntol = 10 uV and abstol = 10 pA, which are far below the signal levels it reads.
+
+IF amplifier found all-off in the channel run
+   The channel's operating point put the IF amplifier in its all-off state, with the gates near 0.17 V and both outputs near 0 V, which a plain DC solution allows because the precharge acts only at power-up. The mixer output figure was still right, but the IF amplifier was no working load. The bench now starts the gates and outputs where the precharge leaves them, and the channel_if_cm row holds the output common mode between 0.5 and 0.7 V during the run.
+
 LNA
 ---
 
@@ -90,8 +99,23 @@ HD3 margin at fast_hot
 Precharge hold too short
    The hold lasted only 2.3 to 3.6 us. The ramp capacitor was raised from 5.4 to 9 pF.
 
-OTA input noise (open)
-   The input noise at 1 MHz is 5.2 nV/rtHz at tt and 6.3 at fast_hot, above the 5 nV/rtHz target. Flicker and thermal noise of the input pair and the PMOS loads dominate. No row holds it, and it is listed here until the IF amplifier is reworked.
+Input drift through the pseudo-resistors
+   In a 20 ms idle run the gate leakage of the input pair, 22 pA at tt and 170 pA at fast_hot, had to flow through diode-connected pseudo-resistors that need about 0.4 V to carry it at tt. The gates fell to 0.26 V, and at tt the output collapsed to 0.07 V by 19 ms, the all-off state. No bench ran that long, so no row showed it. The pseudo-resistor gates are now driven by source followers whose drop is set by a slow common-mode servo on the gates, so the path carries the leakage with tens of millivolts across it. The ifamp_settle bench holds the error after 20 ms idle to 50 mV.
 
-Input drift through the pseudo-resistors (open)
-   In a 20 ms idle run the gate leakage of the input pair, 22 pA at tt and 170 pA at fast_hot, flows through pseudo-resistors far above 5 Gohm. The gates drift down, to 0.40 V at fast_hot, and at tt the output collapses to 0.07 V by 19 ms. No bench ran that long, so no row showed it.
+Servo without range at slow_cold
+   The first servo had a diode-loaded sense stage with a gain below 1, and at slow_cold the gates were still drifting at 0.50 V after 20 ms. A 500 kohm gain resistor fixed it.
+
+Pseudo-resistors too low
+   With 0.5/2 um follower sinks the servo balanced with only 7 to 10 mV across the pseudo-resistors, which left them at 60 to 360 Mohm. The sinks are now 0.15/6 um.
+
+CMFB margin with a lower gate level
+   A servo tap 58 mV below the reference cut the CMFB phase margin at slow_cold to 43.8 degrees. The tap is now 41 mV below the reference, which gives 52.3 degrees.
+
+Pseudo-resistance below 5 Gohm (open)
+   Any element that carries the gate leakage at a small drop has a small-signal resistance of at most that drop over the leakage. The settled pseudo-resistors are 0.44 Gohm at tt, 1.25 Gohm at slow_cold and 0.13 Gohm at fast_hot, against the planned 5 Gohm, and the lower IF corner is about 6 kHz at worst. Reaching 5 Gohm needs the leakage itself compensated or reduced (a smaller or thick-oxide input pair), which works against the noise target.
+
+OTA input noise (open)
+   The input noise at 1 MHz is 5.5 nV/rtHz at tt and 7.3 at fast_hot, above the 5 nV/rtHz target. Flicker and thermal noise of the input pair and the PMOS loads dominate, and the servo's drive of the pseudo-resistors and the lower gate level add to it. No row holds it, and it stays listed here until the IF amplifier is reworked.
+
+Drift bench time on a failing design
+   On the first cut the ifamp_settle run at tt passed signoff's 30 minute limit, because the collapse to the all-off state drives ngspice to tiny steps. The bench finishes in seconds on a design that settles, and a run that times out fails its row.

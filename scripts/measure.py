@@ -161,7 +161,7 @@ def node_voltage(vectors, node, points):
 
 # channel bench
 
-def channel(run_dir, raw_name, rf_hz, if_hz, window, source, outputs, supplies):
+def channel(run_dir, raw_name, rf_hz, if_hz, window, source, outputs, supplies, if_outputs=None):
     run_dir = Path(run_dir)
     vectors = read_raw(run_dir / raw_name)
     if "time" not in vectors:
@@ -179,6 +179,14 @@ def channel(run_dir, raw_name, rf_hz, if_hz, window, source, outputs, supplies):
     intermediate = abs(tone(time, positive - negative, if_hz, start, stop))
     figures = {"cg_mixer_db": 20 * math.log10(max(intermediate, 1e-30) / (emf / 2))}
 
+    inside = (time >= start) & (time <= stop)
+    if if_outputs:
+        positive, negative = (node_voltage(vectors, name, time.size) for name in if_outputs)
+        amplified = abs(tone(time, positive - negative, if_hz, start, stop))
+        figures["cg_if_db"] = 20 * math.log10(max(amplified, 1e-30) / (emf / 2))
+        middle = (positive + negative) / 2
+        figures["if_cm_v"] = np.trapezoid(middle[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
     devices = hbts(subcircuits, top)
     if not devices:
         raise MeasureError("no HBT found in the netlist")
@@ -191,7 +199,6 @@ def channel(run_dir, raw_name, rf_hz, if_hz, window, source, outputs, supplies):
     figures["vce_max_v"] = worst_vce[0]
     figures["vbc_max_v"] = worst_vbc[0]
 
-    inside = (time >= start) & (time <= stop)
     power = 0.0
     for name, node in supplies:
         key = f"i({name})"
@@ -230,13 +237,15 @@ def main(argv=None):
     bench.add_argument("--source", required=True, help="node of the RF source's EMF")
     bench.add_argument("--outputs", nargs=2, required=True, metavar=("POSITIVE", "NEGATIVE"))
     bench.add_argument("--supply", nargs=2, action="append", required=True, metavar=("SOURCE", "NODE"))
+    bench.add_argument("--if-outputs", nargs=2, metavar=("POSITIVE", "NEGATIVE"))
     args = parser.parse_args(argv)
     if not args.dir:
         parser.error("no run folder: give --dir or set SIGNOFF_DIR")
     try:
         supplies = [(name.lower(), node.lower()) for name, node in args.supply]
         figures, notes = channel(args.dir, args.raw, args.rf_hz, args.if_hz, tuple(args.window),
-                                 args.source.lower(), [name.lower() for name in args.outputs], supplies)
+                                 args.source.lower(), [name.lower() for name in args.outputs], supplies,
+                                 [name.lower() for name in args.if_outputs] if args.if_outputs else None)
     except (MeasureError, OSError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

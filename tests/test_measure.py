@@ -1,6 +1,5 @@
 import math
 import subprocess
-import shutil
 import sys
 from pathlib import Path
 
@@ -69,7 +68,6 @@ def test_raw_round_trip_and_truncation(tmp_path):
         measure.read_raw(tmp_path / "c.raw")
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_raw_written_by_ngspice(tmp_path):
     deck = (CASES / "raw_sine.sp").read_text()
     (tmp_path / "raw_sine.sp").write_text(deck)
@@ -126,6 +124,7 @@ def channel_run(tmp_path, worst_first):
         "v(ifm_n)": 1.7 - intermediate / 2,
         "v(c1)": np.full_like(time, high), "v(e1)": np.zeros_like(time), "v(b1)": np.full_like(time, 0.9),
         "v(c2)": np.full_like(time, low), "v(b2)": np.full_like(time, 1.0),
+        "v(if_p)": 0.6 + 2.5 * intermediate, "v(if_n)": 0.58 - 2.5 * intermediate,
         "v(vcc)": np.full_like(time, 1.8), "i(vvcc)": np.full_like(time, -0.02),
         "v(vdd_if)": np.full_like(time, 1.2), "i(vvdd_if)": np.full_like(time, -0.003),
     }
@@ -133,7 +132,7 @@ def channel_run(tmp_path, worst_first):
     (tmp_path / "run.sp").write_text("* test\nxa c1 b1 e1 0 npn13G2\nxb c2 b2 0 0 npn13G2\n.end\n")
     (tmp_path / "cells.spice").write_text("* none\n")
     return measure.channel(tmp_path, "channel.raw", 60.25e9, 250e6, (2e-9, 10e-9), "rf_src",
-                           ["ifm_p", "ifm_n"], [("vvcc", "vcc"), ("vvdd_if", "vdd_if")])
+                           ["ifm_p", "ifm_n"], [("vvcc", "vcc"), ("vvdd_if", "vdd_if")], ["if_p", "if_n"])
 
 
 @pytest.mark.parametrize("worst_first", [True, False])
@@ -144,6 +143,8 @@ def test_channel_figures_have_known_answers(tmp_path, worst_first):
     high, low = (1.45, 1.20) if worst_first else (1.20, 1.45)
     assert figures["vbc_max_v"] == pytest.approx(max(0.9 - high, 1.0 - low))
     assert figures["power_mw"] == pytest.approx(1.8 * 20 + 1.2 * 3)
+    assert abs(figures["cg_if_db"] - (9.0 + 20 * math.log10(5))) < 0.01
+    assert figures["if_cm_v"] == pytest.approx(0.59, abs=1e-6)
 
 
 def test_channel_fails_on_a_missing_vector(tmp_path):
