@@ -35,6 +35,8 @@ Figures from `signoff run signoff/sustrio.toml` (run of 2026-12-20, schematic ne
 | channel_cg, ip1db, model_agreement | | | | | model not built |
 | logic_bench, logic_reset, flow_routed, flow_setup, flow_hold | | | | | test port not built |
 
+The rows that name the extracted tripler and LO amplifier (cg_mixer, hrr2, hrr2_mismatch) are met on their schematics. The drawn cells are not built yet, so these rows have not been run on an extracted netlist.
+
 The project's own rows:
 
 | row | limit | tt | slow_cold | fast_hot | status |
