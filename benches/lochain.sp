@@ -15,7 +15,9 @@ rsrc_n src_n lo_in_n 50
 
 xchain lo_in_p lo_in_n lo_p lo_n vcc gnd ib_trip ib_loamp lo_chain
 
-* loads on the lo port
+* loads on the lo port, with the wire load that the channel puts on lo_p and lo_n
+xwire_lo_p lo_p gnd cparasitic C=10f
+xwire_lo_n lo_n gnd cparasitic C=10f
 xmix rfm lo_p lo_n ifm_p ifm_n vcc gnd ib_mix mixer
 xdet lo_p lo_n det vcc gnd ib_det detector
 

@@ -48,6 +48,9 @@ Conversion gain and Vbc (open)
 LO chain
 --------
 
+LO port above its nominal level in the channel
+   The lochain bench had no wire load on lo_p and lo_n, so the LO amplifier's tank was tuned above 60 GHz there and gave 0.21 V. The 10 fF wire loads of the channel moved it onto 60 GHz, and lo_p reached 0.27 V peak, which raised the mixer quad's forward Vbc to 0.48 V at fast_hot. The lochain bench now carries the same wire loads, and the tank capacitor was cut from 3.75 to 3.2 um a side, which gives 0.21, 0.18 and 0.17 V at tt, slow_cold and fast_hot.
+
 Tanks mistuned
    lo3 first reached only 14 mV and lo_p 12 mV, because the differential tuning capacitors were sized as if each side saw them alone and the parasitics were underestimated. The tanks resonated at 45 and 53 GHz. Fixed with an AC sweep of the tank impedance in the bench, lo3 coils of 60 pH and tuning capacitors of 38 and 21 fF.
 

@@ -15,7 +15,7 @@ def sheet():
     s.npn("XQ3", "lo_n", "vcc", "cascode_p", 2, "cascode, base at vcc")
     s.npn("XQ4", "lo_p", "vcc", "cascode_n", 2, "cascode, base at vcc")
     s.resistor("rppd", "XR3", "tail", "gnd", 8, 1.66, "tail: 59 ohm, 2.4 mA at 0.145 V in limiting")
-    s.cmim("XC3", "lo_p", "lo_n", 3.75, 3.75, "tunes the tank coils to 60 GHz")
+    s.cmim("XC3", "lo_p", "lo_n", 3.2, 3.2, "tunes the tank coils to 60 GHz with the 10 fF wire load a side to the mixer")
     s.npn("XQ5", "bias", "bias", "replica_emitter", 1, "vbe replica: 100 uA")
     s.resistor("rppd", "XR4", "replica_emitter", "gnd", 1, 3.6, "1 kohm: pin near 0.9 V")
     s.npn("XQ6", "shift", "bias", "mirror_emitter", 1, "mirror: 100 uA into the level shift")

@@ -19,13 +19,13 @@ Figures from `signoff run signoff/sustrio.toml` (run of 2026-12-20, schematic ne
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| channel_typical: conversion gain to the mixer output, 250 MHz IF | at least 8 dB | 14.8 | | | met |
-| cg_mixer: the same at every corner | at least 8 dB | 14.8 | 13.5 | 15.2 | met, schematic LO core |
-| vce_max: largest HBT collector-emitter voltage | at most 1.5 V | 1.26 | 1.26 | 1.35 | met |
-| power, both supplies | at most 70 mW | 39.6 | | | met |
-| hrr2: second-harmonic rejection at the LO amplifier output | at least 25 dB | 43.2 | 43.9 | 42.7 | met, schematic LO core |
-| hrr2_mismatch: the same, 20 samples at tt | at least 25 dB | 41.1 worst | | | met, schematic LO core |
-| hrr1: fundamental rejection (stretch) | at least 30 dB | 45.0 | 44.4 | 37.7 | met |
+| channel_typical: conversion gain to the mixer output, 250 MHz IF | at least 8 dB | 14.7 | | | met |
+| cg_mixer: the same at every corner | at least 8 dB | 14.7 | 13.5 | 15.0 | met, schematic LO core |
+| vce_max: largest HBT collector-emitter voltage | at most 1.5 V | 1.26 | 1.27 | 1.35 | met |
+| power, both supplies | at most 70 mW | 39.5 | | | met |
+| hrr2: second-harmonic rejection at the LO amplifier output | at least 25 dB | 42.3 | 43.1 | 40.9 | met, schematic LO core |
+| hrr2_mismatch: the same, 20 samples at tt | at least 25 dB | 40.5 worst | | | met, schematic LO core |
+| hrr1: fundamental rejection (stretch) | at least 30 dB | 44.4 | 44.3 | 37.8 | met |
 | lna_nf: LNA noise figure (stretch) | at most 7 dB | 4.6 | 5.3 | 4.1 | met |
 | ifamp_hd3: HD3 at 0.8 Vpp, 2 MHz | at most -60 dBc | -70.3 | -75.4 | -65.0 | met |
 | ifamp_pm: differential loop phase margin | at least 60 deg | 68.2 | 68.6 | 68.8 | met |
@@ -41,7 +41,7 @@ The project's own rows:
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| vbc_max: largest forward HBT base-collector voltage | at most 0.4 V | 0.45 | 0.39 | 0.48 | missed, pending |
+| vbc_max: largest forward HBT base-collector voltage | at most 0.4 V | 0.41 | 0.39 | 0.43 | missed, pending |
 | channel_if_cm: IF output common mode in the channel run | 0.5 to 0.7 V | 0.60 | 0.55 | 0.64 | met |
 | ifamp_startup_vcc_last: start-up error with vcc ramped last | at most 50 mV | 6.3 | 1.8 | 16.0 | met |
 | ifamp_startup_mismatch: start-up error, 10 samples at tt | at most 50 mV | 14.9 worst | | | met |
@@ -49,7 +49,7 @@ The project's own rows:
 | ifamp_settle: error after 20 ms idle | at most 50 mV | 3.7 | 12.1 | 15.0 | met |
 | tone_gain: tester tone to the IF output | -3 to 3 dB | -0.17 | -0.11 | -0.28 | met |
 
-The channel's gain to the IF amplifier's output at 250 MHz is 18.2 dB at tt (channel bench, `cg_if_db`), where the IF amplifier is past its own bandwidth. The LNA's and mixer's own figures, the IF amplifier's noise and the LO levels are in the bench logs under `build/signoff/sustrio/spec`.
+The channel's gain to the IF amplifier's output at 250 MHz is 18.4 dB at tt (channel bench, `cg_if_db`), where the IF amplifier is past its own bandwidth. The LNA's and mixer's own figures, the IF amplifier's noise and the LO levels are in the bench logs under `build/signoff/sustrio/spec`.
 
 Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
 
@@ -101,21 +101,21 @@ vcc_ok is raised by the controller once both supplies are within 5%. The IF ampl
 
 ## Verification
 
-`signoff run signoff/sustrio.toml` runs every bench at tt, slow_cold and fast_hot, and the rows with samples under fixed-seed mismatch at tt. A whole run took 5 min 39 s of wall time and 34 CPU-minutes with `-j 7` on 8 cores (run of 2026-12-20). The times below are the wall time of each ngspice run, taken from its run folder, with one run a core.
+`signoff run signoff/sustrio.toml` runs every bench at tt, slow_cold and fast_hot, and the rows with samples under fixed-seed mismatch at tt. A whole run took 5 min 33 s of wall time and 34 CPU-minutes with `-j 7` on 8 cores (run of 2026-12-20). The times below are the wall time of each ngspice run, taken from its run folder, with one run a core.
 
 | bench | rows | what it runs | runs | longest run | all runs |
 |---|---|---|---|---|---|
-| channel | channel_typical, cg_mixer, vce_max, power, vbc_max, channel_if_cm | sustrio on transistors, -40 dBm at 60.25 GHz and a 0 dBm 20 GHz LO from ground-referenced 50 ohm sources, 10 ns; DFT of the last 8 ns at 250 MHz by `scripts/measure.py` | 3 | 129 s | 342 s |
-| lochain | hrr2, hrr2_mismatch, hrr1 | lo_chain with its coils, the mixer's LO port and the detector as load, 2 ns; DC operating point of every HBT in the log | 23 | 8 s | 135 s |
-| lna | lna_nf | lna with the mixer as load: .ac, .noise and a compression sweep | 3 | 41 s | 107 s |
+| channel | channel_typical, cg_mixer, vce_max, power, vbc_max, channel_if_cm | sustrio on transistors, -40 dBm at 60.25 GHz and a 0 dBm 20 GHz LO from ground-referenced 50 ohm sources, 10 ns; DFT of the last 8 ns at 250 MHz by `scripts/measure.py` | 3 | 142 s | 377 s |
+| lochain | hrr2, hrr2_mismatch, hrr1 | lo_chain with its coils, the mixer's LO port and the detector as load, 2 ns; DC operating point of every HBT in the log | 23 | 8 s | 147 s |
+| lna | lna_nf | lna with the mixer as load: .ac, .noise and a compression sweep | 3 | 44 s | 114 s |
 | mixer | none | mixer through the LNA at -27 dBm, 10 ns, conversion gain and compression | not run by signoff | | |
-| ifamp | ifamp_hd3 | ifamp from the mixer's output impedance, 2 MHz at 0.8 Vpp, past the precharge; .noise of the OTA | 3 | 272 s | 625 s |
-| ifamp_loop | ifamp_pm, cmfb_pm | differential and common-mode loop gain of the OTA in the same feedback network | 3 | 1 s | 2 s |
-| ifamp_startup | ifamp_startup, ifamp_startup_vcc_last, ifamp_startup_mismatch | 1 us ramp of vdd_if with vcc up, and a run with vcc ramped last | 13 | 15 s | 163 s |
+| ifamp | ifamp_hd3 | ifamp from the mixer's output impedance, 2 MHz at 0.8 Vpp, past the precharge; .noise of the OTA | 3 | 256 s | 598 s |
+| ifamp_loop | ifamp_pm, cmfb_pm | differential and common-mode loop gain of the OTA in the same feedback network | 3 | 1 s | 3 s |
+| ifamp_startup | ifamp_startup, ifamp_startup_vcc_last, ifamp_startup_mismatch | 1 us ramp of vdd_if with vcc up, and a run with vcc ramped last | 13 | 14 s | 156 s |
 | ifamp_vccramp | ifamp_vccramp | vcc ramped over 1 ms with vdd_if up, vcc_ok raised at 95% | 3 | 4 s | 10 s |
-| ifamp_settle | ifamp_settle | 20 ms idle after power-up, then 2 MHz gain | 3 | 12 s | 32 s |
-| ifamp_tone | tone_gain | 1 MHz tester tone through the closed test switch | 3 | 19 s | 56 s |
-| detector | detector | LO port at 0.1 and 0.2 V peak a side through the tank, mixer attached, det through the closed test switch to the 1 Mohm and 20 pF meter | 3 | 221 s | 577 s |
+| ifamp_settle | ifamp_settle | 20 ms idle after power-up, then 2 MHz gain | 3 | 11 s | 30 s |
+| ifamp_tone | tone_gain | 1 MHz tester tone through the closed test switch | 3 | 17 s | 50 s |
+| detector | detector | LO port at 0.1 and 0.2 V peak a side through the tank, mixer attached, det through the closed test switch to the 1 Mohm and 20 pF meter | 3 | 207 s | 554 s |
 
 The model, agreement, logic, reset and flow benches, the drawn LO core and the planted faults are not built yet and stand in `signoff/pending`. The crossed corners (1.89 V at -20 C, slow at 85 C, and passives against transistors) have not been run.
 
