@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the first cut of the channel was designed, with its cause and its fix. Open ones stay open here and on the pending list.
+Each failure met while the first cut of the channel was designed, with its cause and its fix. A failure's figures come from the bench of its block (lna, mixer, lochain, detector, ifamp and its start-up benches, channel), run through `signoff sim` at the corner named, on the design as it stood then. The current figures are in the README. Open failures stay open here, and those that a row or a plan target holds are on the pending list.
 
 Bias
 ----
@@ -43,7 +43,7 @@ LO too weak in the mixer bench
    Driven through 200 ohm alone, the quad's input capacitance left 0.05 V at lo_p. A bare coil gave LO peaks of vcc + 0.29 V from the harmonics and a Vbc of 0.5 V. The bench now drives the port through a 70 pH tank with 50 fF to vcc.
 
 Conversion gain and Vbc (open)
-   The conversion gain from rfm to ifm is -1.8 dB at tt against a plan value of -1 dB, and the quad reaches a forward Vbc of 0.40 to 0.45 V at the LO peaks. The load is held by the 0.15 V drop and the quad's Vbc, and less degeneration costs the input 1 dB point. The channel still meets its row with margin. The vbc_max row stands on the pending list.
+   The conversion gain from rfm to ifm is -1.8 dB at tt in the mixer bench against a plan value of -1 dB, and in the channel bench the quad reaches a forward Vbc of 0.41 V at tt and 0.43 V at fast_hot at the LO peaks. The load is held by the 0.15 V drop and the quad's Vbc, and less degeneration costs the input 1 dB point. The channel still meets its row with margin. The vbc_max row stands on the pending list.
 
 LO chain
 --------
@@ -118,7 +118,7 @@ Pseudo-resistance below 5 Gohm (open)
    Any element that carries the gate leakage at a small drop has a small-signal resistance of at most that drop over the leakage. The settled pseudo-resistors are 0.44 Gohm at tt, 1.25 Gohm at slow_cold and 0.13 Gohm at fast_hot, against the planned 5 Gohm, and the lower IF corner is about 6 kHz at worst. Reaching 5 Gohm needs the leakage itself compensated or reduced (a smaller or thick-oxide input pair), which works against the noise target.
 
 OTA input noise (open)
-   The input noise at 1 MHz is 5.5 nV/rtHz at tt and 7.3 at fast_hot, above the 5 nV/rtHz target. Flicker and thermal noise of the input pair and the PMOS loads dominate, and the servo's drive of the pseudo-resistors and the lower gate level add to it. No row holds it, and it stays listed here until the IF amplifier is reworked.
+   The input noise at 1 MHz from the ifamp bench's .noise run is 5.5 nV/rtHz at tt and 7.3 at fast_hot, above the 5 nV/rtHz target. Flicker and thermal noise of the input pair and the PMOS loads dominate, and the servo's drive of the pseudo-resistors and the lower gate level add to it. No row holds it, and it stays listed here until the IF amplifier is reworked.
 
 Drift bench time on a failing design
    On the first cut the ifamp_settle run at tt passed signoff's 30 minute limit, because the collapse to the all-off state drives ngspice to tiny steps. The bench finishes in seconds on a design that settles, and a run that times out fails its row.
