@@ -5,22 +5,12 @@ CONFIG := signoff/sustrio.toml
 
 LEAVES := lna tripler lo_amp mixer ota ifamp detector test_switch bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-DRAWN := $(LEAVES:%=build/schematics/%.sch) build/schematics/ota.sym
 
-.PHONY: all netlists schematics channel sim test signoff clean
+.PHONY: all netlists channel sim test signoff clean
 
-all: netlists $(DRAWN)
+all: netlists
 
-netlists: $(NETLISTS) $(DRAWN)
-
-# leaf schematics come from the device tables; the committed copies must match
-build/schematics/%.sch: schematics/%.py scripts/schematic.py
-	python3 scripts/schematic.py $< build/schematics
-
-build/schematics/ota.sym: build/schematics/ota.sch
-
-schematics: $(DRAWN)
-	cp $(DRAWN) xschem/
+netlists: $(NETLISTS)
 
 # xschem runs that start together need their own HOME with a .xschem folder
 build/xschem/%.spice: xschem/%.sch xschem/coil.sym xschem/ota.sym
