@@ -6,7 +6,7 @@ CONFIG := signoff/sustrio.toml
 LEAVES := lna tripler lo_amp mixer ota ifamp detector test_switch bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists channel sim test signoff clean
+.PHONY: all netlists channel sim crossed test signoff clean
 
 all: netlists
 
@@ -25,6 +25,13 @@ channel: netlists
 
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
+
+# crossings of process, supply and temperature, outside the locked corners
+CROSSED_CORNERS := slow_cold_high,fast_hot_low,slow_hot_low,typical_cold_high,slow_bcs_cold,slow_bcs_hot,fast_wcs_cold,fast_wcs_hot
+CROSSED_BENCHES := channel lochain bias_loops lna mixer ifamp_loop ifamp_startup ifamp_tone detector
+
+crossed: netlists
+	signoff sim crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 --out build/crossed $(if $(JOBS),-j $(JOBS))
 
 build/.pydeps:
 	@mkdir -p build
