@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/home
 CONFIG := signoff/sustrio.toml
 
-LEAVES := lna tripler lo_amp mixer ota ifamp detector test_switch bias
+LEAVES := lna tripler lo_amp mixer ota ifamp_fb ifamp detector test_switch bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists channel sim test signoff clean
@@ -13,7 +13,7 @@ all: netlists
 netlists: $(NETLISTS)
 
 # xschem runs that start together need their own HOME with a .xschem folder
-build/xschem/%.spice: xschem/%.sch xschem/coil.sym xschem/ota.sym
+build/xschem/%.spice: xschem/%.sch xschem/coil.sym xschem/ota.sym xschem/ifamp_fb.sym xschem/ota.sch xschem/ifamp_fb.sch
 	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \

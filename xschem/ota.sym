@@ -7,42 +7,43 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -60 -140 60 -140 60 140 -60 140 -60 -140 {}
-L 4 -80 -120 -60 -120 {}
-T {in_p} -55 -126 0 0 0.15 0.15 {}
-B 5 -82.5 -122.5 -77.5 -117.5 {name=in_p dir=in}
-L 4 -80 -100 -60 -100 {}
-T {in_n} -55 -106 0 0 0.15 0.15 {}
-B 5 -82.5 -102.5 -77.5 -97.5 {name=in_n dir=in}
-L 4 -80 -80 -60 -80 {}
-T {ref} -55 -86 0 0 0.15 0.15 {}
-B 5 -82.5 -82.5 -77.5 -77.5 {name=ref dir=in}
-L 4 -80 -60 -60 -60 {}
-T {hold} -55 -66 0 0 0.15 0.15 {}
-B 5 -82.5 -62.5 -77.5 -57.5 {name=hold dir=in}
-L 4 -80 -40 -60 -40 {}
-T {hold_b} -55 -46 0 0 0.15 0.15 {}
-B 5 -82.5 -42.5 -77.5 -37.5 {name=hold_b dir=in}
-L 4 -80 -20 -60 -20 {}
-T {bias} -55 -26 0 0 0.15 0.15 {}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=bias dir=in}
-L 4 60 -120 80 -120 {}
-T {cm_in} 55 -126 0 1 0.15 0.15 {}
-B 5 77.5 -122.5 82.5 -117.5 {name=cm_in dir=in}
-L 4 60 -100 80 -100 {}
-T {out_p} 55 -106 0 1 0.15 0.15 {}
-B 5 77.5 -102.5 82.5 -97.5 {name=out_p dir=out}
-L 4 60 -80 80 -80 {}
-T {out_n} 55 -86 0 1 0.15 0.15 {}
-B 5 77.5 -82.5 82.5 -77.5 {name=out_n dir=out}
-L 4 60 -60 80 -60 {}
-T {cm_out} 55 -66 0 1 0.15 0.15 {}
-B 5 77.5 -62.5 82.5 -57.5 {name=cm_out dir=out}
-L 4 60 -40 80 -40 {}
-T {vdd} 55 -46 0 1 0.15 0.15 {}
-B 5 77.5 -42.5 82.5 -37.5 {name=vdd dir=inout}
-L 4 60 -20 80 -20 {}
-T {gnd} 55 -26 0 1 0.15 0.15 {}
-B 5 77.5 -22.5 82.5 -17.5 {name=gnd dir=inout}
-T {@symname} -30 -160 0 0 0.2 0.2 {}
-T {@name} -30 145 0 0 0.2 0.2 {}
+P 4 5 -80 -100 80 -100 80 100 -80 100 -80 -100 {}
+P 4 4 -40 -80 40 0 -40 80 -40 -80 {}
+L 4 -100 -60 -80 -60 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=in_p dir=in}
+T {in_p} -75 -66 0 0 0.15 0.15 {}
+L 4 -100 -40 -80 -40 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=in_n dir=in}
+T {in_n} -75 -46 0 0 0.15 0.15 {}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=ref dir=in}
+T {ref} -75 -6 0 0 0.15 0.15 {}
+L 4 -100 40 -80 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=hold dir=in}
+T {hold} -75 34 0 0 0.15 0.15 {}
+L 4 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=hold_b dir=in}
+T {hold_b} -75 54 0 0 0.15 0.15 {}
+L 4 -100 80 -80 80 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=bias dir=in}
+T {bias} -75 74 0 0 0.15 0.15 {}
+L 4 80 60 100 60 {}
+B 5 97.5 57.5 102.5 62.5 {name=cm_in dir=in}
+T {cm_in} 75 54 0 1 0.15 0.15 {}
+L 4 80 -60 100 -60 {}
+B 5 97.5 -62.5 102.5 -57.5 {name=out_p dir=out}
+T {out_p} 75 -66 0 1 0.15 0.15 {}
+L 4 80 -40 100 -40 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=out_n dir=out}
+T {out_n} 75 -46 0 1 0.15 0.15 {}
+L 4 80 40 100 40 {}
+B 5 97.5 37.5 102.5 42.5 {name=cm_out dir=out}
+T {cm_out} 75 34 0 1 0.15 0.15 {}
+L 4 0 -120 0 -100 {}
+B 5 -2.5 -122.5 2.5 -117.5 {name=vdd dir=inout}
+T {vdd} 5 -96 0 0 0.15 0.15 {}
+L 4 0 100 0 120 {}
+B 5 -2.5 117.5 2.5 122.5 {name=gnd dir=inout}
+T {gnd} 5 86 0 0 0.15 0.15 {}
+T {@symname} 20 -125 0 0 0.2 0.2 {}
+T {@name} 20 105 0 0 0.2 0.2 {}
