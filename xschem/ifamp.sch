@@ -31,14 +31,6 @@ N 400 -160 400 -300 {lab=vdd_if}
 N 0 -160 0 -300 {lab=vdd_if}
 N 0 160 0 300 {lab=gnd}
 N -300 120 -100 120 {lab=ibias}
-N -220 170 -220 120 {lab=ibias}
-N -260 200 -280 200 {lab=ibias}
-N -280 200 -280 150 {lab=ibias}
-N -280 150 -220 150 {lab=ibias}
-N -220 230 -220 300 {lab=gnd}
-N -220 200 -200 200 {lab=gnd}
-N -200 200 -200 230 {lab=gnd}
-N -200 230 -220 230 {lab=gnd}
 N -320 400 880 400 {lab=vdd_if}
 N -320 900 880 900 {lab=gnd}
 N -300 650 -220 650 {lab=vcc_ok}
@@ -193,11 +185,6 @@ C {lab_wire.sym} 540 10 0 1 {name=l13 lab=cm}
 C {lab_wire.sym} 200 -100 0 0 {name=l14 lab=gp}
 C {lab_wire.sym} 200 -80 0 0 {name=l15 lab=gn}
 C {lab_wire.sym} 250 -40 0 0 {name=l16 lab=ref}
-C {sg13g2_pr/sg13_lv_nmos.sym} -240 200 0 0 {name=XM1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-T {ibias diode:
-20 uA, about 0.41 V} -310 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -180 560 0 0 {name=XM13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}

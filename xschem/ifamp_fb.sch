@@ -130,6 +130,16 @@ N 1020 -30 1020 -20 {lab=gnd}
 N 1020 -60 1040 -60 {lab=gnd}
 N 1040 -60 1040 -30 {lab=gnd}
 N 1040 -30 1020 -30 {lab=gnd}
+N 700 -100 960 -100 {lab=ibias}
+N 960 -100 960 -60 {lab=ibias}
+N 960 -60 980 -60 {lab=ibias}
+N 840 -90 840 -100 {lab=ibias}
+N 800 -60 780 -60 {lab=ibias}
+N 780 -60 780 -100 {lab=ibias}
+N 840 -30 840 -20 {lab=gnd}
+N 840 -60 860 -60 {lab=gnd}
+N 860 -60 860 -30 {lab=gnd}
+N 860 -30 840 -30 {lab=gnd}
 N 900 170 900 80 {lab=vdd_if}
 N 900 230 900 290 {lab=ref}
 N 900 260 800 260 {lab=ref}
@@ -157,7 +167,7 @@ C {ipin.sym} -560 -300 0 1 {name=p9 lab=pre}
 C {ipin.sym} -740 -300 0 1 {name=p10 lab=pre_b}
 C {ipin.sym} 1160 400 0 0 {name=p11 lab=hold}
 C {ipin.sym} 1350 400 0 1 {name=p12 lab=hold_b}
-C {ipin.sym} 980 -60 0 0 {name=p13 lab=ibias}
+C {ipin.sym} 700 -100 0 0 {name=p13 lab=ibias}
 C {iopin.sym} -1000 -900 0 1 {name=p14 lab=vdd_if}
 C {iopin.sym} -1000 960 0 1 {name=p15 lab=gnd}
 C {lab_pin.sym} -1000 -20 0 0 {name=l1 lab=gnd}
@@ -316,7 +326,7 @@ C {lab_pin.sym} 900 -200 0 0 {name=l38 lab=gn}
 C {lab_pin.sym} 940 -200 0 1 {name=l39 lab=gnd}
 T {gate CM sense: small
 area keeps its own leakage
-at 2.5 % of the pair} 700 -115 0 0 0.2 0.2 {}
+at 2.5 % of the pair} 690 -345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -200 0 1 {name=XM41 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
@@ -324,6 +334,11 @@ C {lab_pin.sym} 1140 -200 0 1 {name=l40 lab=refl}
 C {lab_pin.sym} 1100 -200 0 0 {name=l41 lab=gnd}
 T {servo reference side,
 width of both halves} 1120 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -60 0 0 {name=XM1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {ibias diode: 20 uA,
+about 0.41 V} 690 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -60 0 0 {name=XM38 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
