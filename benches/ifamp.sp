@@ -36,7 +36,7 @@ rload if_p if_n 10k
 cloadp if_p 0 2p
 cloadn if_n 0 2p
 
-* noise copy: the ota with the ifamp feedback network rebuilt from the same devices
+* noise copy: the ota in the ifamp's own feedback network cell, precharge and output short released
 * the noise input is a series source at one gate, so inoise is the ota input noise
 * ideal 1 GH chokes hold the gates at refl in the operating point, open above 1 kHz
 * refl is where the gate servo settles; the pseudo-resistors then carry more than the gate
@@ -50,57 +50,17 @@ vntrip nb_trip 0 0.85
 vnloamp nb_loamp 0 0.85
 vnmixb nb_mix 0 0.85
 vndet nb_det 0 0.85
-xnb nbias nbias 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xnr1 nvdd nref 0 rhigh w=1e-6 l=73e-6 m=1 b=0
-xnr2 nref nrefl 0 rhigh w=1e-6 l=5e-6 m=1 b=0
-xnr30 nrefl 0 0 rhigh w=1e-6 l=68e-6 m=1 b=0
-xncr nref 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 rnmp nmix nm_p 60
 rnmn nmix nm_n 60
+xnnet nm_p nm_n 0 ngp ngn no_p no_n nref 0 nvdd 0 nvdd nbias nvdd 0 ifamp_fb
 xnota ngq ngn nref 0 nvdd nbias ncm no_p no_n ncm nvdd 0 ota
 vnin ngq ngp dc 0 ac 1
-xncip nm_p ngp cap_cmim w=25.8e-6 l=25.8e-6 m=1
-xncin nm_n ngn cap_cmim w=25.8e-6 l=25.8e-6 m=1
-xncfp ngp no_n cap_cmim w=11.55e-6 l=11.55e-6 m=1
-xncfn ngn no_p cap_cmim w=11.55e-6 l=11.55e-6 m=1
-xnrp1 ngp xnfg_p npr1 npr1 sg13_lv_pmos w=0.15u l=6u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnrp2 npr1 xnfm_p no_n no_n sg13_lv_pmos w=0.15u l=6u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnrn1 ngn xnfg_n npr2 npr2 sg13_lv_pmos w=0.15u l=6u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnrn2 npr2 xnfm_n no_p no_p sg13_lv_pmos w=0.15u l=6u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnfp1 nvdd ngp xnfg_p 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnfp2 nvdd npr1 xnfm_p 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnfn1 nvdd ngn xnfg_n 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnfn2 nvdd npr2 xnfm_n 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnkp1 xnfg_p xnvctl 0 0 sg13_lv_nmos w=0.15u l=6u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnkp2 xnfm_p xnvctl 0 0 sg13_lv_nmos w=0.15u l=6u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnkn1 xnfg_n xnvctl 0 0 sg13_lv_nmos w=0.15u l=6u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnkn2 xnfm_n xnvctl 0 0 sg13_lv_nmos w=0.15u l=6u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnst xnstail nbias 0 0 sg13_lv_nmos w=0.5u l=2u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnsp xnsa ngp xnstail 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xnsn xnsa ngn xnstail 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xnsr xnsb nrefl xnstail 0 sg13_lv_nmos w=8u l=0.5u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xnla xnsa xnsa nvdd nvdd sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnlb xnsb xnsb nvdd nvdd sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnlm xnvctl xnsb nvdd nvdd sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnrc xnvctl 0 0 rhigh w=1e-6 l=365e-6 m=1 b=0
-xnsp1 ngp 0 nref 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnsp2 ngp nvdd nref nvdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnsn1 ngn 0 nref 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnsn2 ngn nvdd nref nvdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnso1 no_p 0 no_n 0 sg13_lv_nmos w=20u l=0.13u ng=4 m=1 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xnso2 no_p nvdd no_n nvdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xnct 0 ngp cap_cmim w=11.55e-6 l=11.55e-6 m=1
-xncd 0 ngn cap_cmim w=11.55e-6 l=11.55e-6 m=1
-xncwgp ngp 0 cparasitic C=5f
-xncwgn ngn 0 cparasitic C=5f
-xncwop no_p 0 cparasitic C=20f
-xncwon no_n 0 cparasitic C=20f
 rnload no_p no_n 10k
 cnloadp no_p 0 2p
 cnloadn no_n 0 2p
-lnbp nrefl ngp 1g
-lnbn nrefl ngn 1g
-.nodeset v(npr1)=0.6 v(npr2)=0.6
+lnbp xnnet.refl ngp 1g
+lnbn xnnet.refl ngn 1g
+.nodeset v(xnnet.pr1)=0.6 v(xnnet.pr2)=0.6
 
 .control
 set num_threads=1
