@@ -184,10 +184,11 @@ C {sg13g2_pr/rhigh.sym} -120 -200 3 0 {name=XR1 w=1e-6 l=73e-6 model=rhigh body=
 C {sg13g2_pr/rhigh.sym} 120 -200 1 0 {name=XR2 w=1e-6 l=73e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 T {100k each: CM sense
 of the stage 1 loads} -90 -265 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -120 -140 3 0 {name=XC6 model=cap_cmim w=11.55e-6 l=11.55e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 120 -140 1 0 {name=XC7 model=cap_cmim w=11.55e-6 l=11.55e-6 m=1 spiceprefix=X}
-T {0.2 pF each: keeps the stage 1 CM node
-low impedance at high frequency} -180 -125 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -120 -140 3 0 {name=XC6 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 120 -140 1 0 {name=XC7 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+T {0.4 pF each: the load gates follow
+the stage 1 CM at high frequency, so
+the input CM path through Cf stays weak} -180 -125 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -80 -40 0 0 {name=XM19 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=1.9p ps=21.36u pd=10.76u}
