@@ -5,12 +5,15 @@ CONFIG := signoff/sustrio.toml
 
 LEAVES := lna tripler lo_amp mixer ota ifamp detector test_switch bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+LAYOUT := build/layout/tripler.gds build/layout/lo_amp.gds
+LOADS := build/subckt/mixer.spice build/subckt/detector.spice build/subckt/bias.spice
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists channel sim test signoff clean
+.PHONY: all netlists layout picture channel sim test signoff clean
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(LOADS)
 
 # xschem runs that start together need their own HOME with a .xschem folder
 build/xschem/%.spice: xschem/%.sch xschem/coil.sym xschem/ota.sym
@@ -20,10 +23,30 @@ build/xschem/%.spice: xschem/%.sch xschem/coil.sym xschem/ota.sym
 	  -o build/xschem -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
 
-channel: netlists
+# The lochain bench's loads and bias as plain subcircuits, for signoff/lo_core.toml, which
+# lists only the drawn cells.
+build/subckt/%.spice: build/xschem/%.spice
+	@mkdir -p build/subckt
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+
+layout: $(LAYOUT)
+
+# Magic goes on after a Tcl error, so the script's last line is the proof that it ran through.
+$(LAYOUT) &: layout/lo_core.tcl layout/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  layout/lo_core.tcl < /dev/null > build/layout/lo_core.log 2>&1
+	@grep -q '^lo_core done$$' build/layout/lo_core.log || { grep -i error build/layout/lo_core.log; rm -f $(LAYOUT); exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $(LAYOUT)
+
+# doc/lo_core.png is committed; remake it after a change of the layout
+picture: $(LAYOUT)
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT) --out doc/lo_core.png
+
+channel: netlists layout
 	signoff sim $(CONFIG) channel --corner tt
 
-sim: netlists
+sim: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
 build/.pydeps:
@@ -34,7 +57,7 @@ build/.pydeps:
 test: build/.pydeps
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
 
 clean:

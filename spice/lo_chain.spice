@@ -6,19 +6,10 @@ xtrip lo_in_p lo_in_n lo3_p lo3_n tail_top tail_bot vcc gnd ib_trip tripler
 xltail tail_top tail_bot coil l=150p f0=40e9
 xlload_p lo3_p vcc coil l=60p f0=60e9
 xlload_n lo3_n vcc coil l=60p f0=60e9
-xwire_lo3_p lo3_p gnd cparasitic C=10f
-xwire_lo3_n lo3_n gnd cparasitic C=10f
-xwire_tail_top tail_top gnd cparasitic C=5f
 
 * lo amplifier and its tank
 xamp lo3_p lo3_n lo_p lo_n vcc gnd ib_loamp lo_amp
 xltank_p lo_p vcc coil l=60p f0=60e9
 xltank_n lo_n vcc coil l=60p f0=60e9
-xwire_lo_p lo_p gnd cparasitic C=10f
-xwire_lo_n lo_n gnd cparasitic C=10f
-
-* estimated wire load on the amplifier's inner tail node; ngspice flattens xamp.tail
-* here onto the node of that name inside xamp
-xwire_amp_tail xamp.tail gnd cparasitic C=5f
 
 .ends lo_chain

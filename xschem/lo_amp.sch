@@ -29,8 +29,10 @@ N -420 -310 -260 -310 {lab=vcc}
 N -380 -280 -380 -360 {lab=lo_n}
 N -220 -280 -220 -360 {lab=lo_n}
 N -380 -360 -220 -360 {lab=lo_n}
-N -220 -360 -30 -360 {lab=lo_n}
-N -380 -360 -380 -460 {lab=lo_n}
+N -380 -360 -380 -420 {lab=lo_n}
+N -380 -420 -380 -460 {lab=lo_n}
+N -460 -420 -380 -420 {lab=lo_n}
+N -460 -360 -460 -340 {lab=gnd}
 N -380 0 -340 0 {lab=gnd}
 N -220 0 -180 0 {lab=gnd}
 N -380 -250 -340 -250 {lab=gnd}
@@ -56,8 +58,10 @@ N 260 -310 420 -310 {lab=vcc}
 N 380 -280 380 -360 {lab=lo_p}
 N 220 -280 220 -360 {lab=lo_p}
 N 220 -360 380 -360 {lab=lo_p}
-N 30 -360 220 -360 {lab=lo_p}
-N 380 -360 380 -460 {lab=lo_p}
+N 380 -360 380 -420 {lab=lo_p}
+N 380 -420 380 -460 {lab=lo_p}
+N 380 -420 460 -420 {lab=lo_p}
+N 460 -360 460 -340 {lab=gnd}
 N 340 0 380 0 {lab=gnd}
 N 180 0 220 0 {lab=gnd}
 N 340 -250 380 -250 {lab=gnd}
@@ -147,9 +151,15 @@ C {lab_pin.sym} 180 -250 0 0 {name=l14 lab=gnd}
 C {lab_pin.sym} 340 -250 0 0 {name=l15 lab=gnd}
 C {lab_pin.sym} 520 -310 0 1 {name=l16 lab=vcc}
 T {cascode half, base at vcc} 200 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -360 1 0 {name=XC3 model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
-T {tunes the tank coils to 60 GHz,} -190 -210 0 0 0.2 0.2 {}
-T {with the mixer's 10 fF wire load a side} -190 -185 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -460 -390 0 1 {name=XC3B model=cap_cmim w=4.55e-6 l=4.55e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -460 -340 0 0 {name=l25 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 460 -390 0 0 {name=XC3A model=cap_cmim w=4.55e-6 l=4.55e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 460 -340 0 1 {name=l26 lab=gnd}
+T {XC3A, XC3B: tune the tank coils to 60 GHz with the} 560 -500 0 0 0.2 0.2 {}
+T {drawn wiring and the mixer's 10 fF wire load a side.} 560 -475 0 0 0.2 0.2 {}
+T {Each goes to gnd, not across the tank, so the output} 560 -450 0 0 0.2 0.2 {}
+T {common mode resonates near 75 GHz, where the coils'} 560 -425 0 0 0.2 0.2 {}
+T {loss outweighs the cascodes' negative conductance.} 560 -400 0 0 0.2 0.2 {}
 C {lab_wire.sym} 0 80 0 0 {name=l17 lab=tail}
 C {sg13g2_pr/rppd.sym} 0 210 0 0 {name=XR3 w=8e-6 l=1.66e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {tail: 59 ohm, 2.4 mA at 0.145 V in limiting} -290 200 0 0 0.2 0.2 {}

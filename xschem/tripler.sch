@@ -180,8 +180,9 @@ C {lab_pin.sym} 340 0 0 0 {name=l10 lab=gnd}
 C {lab_pin.sym} 500 0 0 0 {name=l11 lab=gnd}
 C {lab_pin.sym} 660 0 0 0 {name=l12 lab=gnd}
 T {pair half: 4.5 mA peak over four emitters} 240 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -110 3 0 {name=XC4 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
-T {tunes the load coils to 60 GHz} -190 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -110 3 0 {name=XC4 model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
+T {tunes the load coils to 60 GHz} -200 -90 0 0 0.2 0.2 {}
+T {with the drawn wiring} -200 -65 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 190 0 0 {name=XC3 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 T {tunes the tail coil to 40 GHz} -210 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 310 0 0 {name=XR3 w=4e-6 l=2.46e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
