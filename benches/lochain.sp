@@ -115,6 +115,26 @@ end
 let lo_amp = (h3_lo_p + h3_lo_n) / 2
 let lo3_amp = (h3_lo3_p + h3_lo3_n) / 2
 
+* lines at lo_p that are no harmonic of 20 GHz: what is left after the first twelve harmonics are
+* taken out, relative to the 60 GHz line. An oscillation of the tanks' common mode shows here
+unlet dc_level
+meas tran dc_level avg v(lo_p) from=1n to=2n > /dev/null
+let level = v(lo_p) - dc_level
+let rest = level
+foreach harmonic 1 2 3 4 5 6 7 8 9 10 11 12
+  unlet re_int im_int
+  let re = level * cos(two_pi * $harmonic * 20e9 * time)
+  let im = level * sin(two_pi * $harmonic * 20e9 * time)
+  meas tran re_int integ re from=1n to=2n > /dev/null
+  meas tran im_int integ im from=1n to=2n > /dev/null
+  let rest = rest - 2 / 1n * (re_int * cos(two_pi * $harmonic * 20e9 * time) + im_int * sin(two_pi * $harmonic * 20e9 * time))
+end
+unlet rest_int
+let rest_square = rest * rest
+meas tran rest_int integ rest_square from=1n to=2n > /dev/null
+let spur = 20 * log10(sqrt(2 * rest_int / 1n) / h3_lo_p)
+echo "spur_db = $&spur"
+
 echo "harmonics at lo_p (V): $&h1_lo_p $&h2_lo_p $&h3_lo_p"
 echo "harmonics at lo_n (V): $&h1_lo_n $&h2_lo_n $&h3_lo_n"
 echo "harmonics at lo3_p (V): $&h1_lo3_p $&h2_lo3_p $&h3_lo3_p"
