@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the first cut of the channel was designed, with its cause and its fix. A failure's figures come from the bench of its block (lna, mixer, lochain, detector, ifamp and its start-up benches, channel), run through `signoff sim` at the corner named, on the design as it stood then. The current figures are in the README. Open failures stay open here, and those that a row or a plan target holds are on the pending list.
+Each failure met while the channel was designed, with its cause and its fix. A failure's figures come from the bench of its block (lna, mixer, lochain, detector, ifamp and its start-up benches, channel), run through `signoff sim` at the corner named, on the design as it stood then. The current figures are in the README. Open failures stay open here, and those that a row or a plan target holds are on the pending list.
 
 Bias
 ----
@@ -66,6 +66,18 @@ Tripler bias regulator Vce
 Tripler Vce after the bias change
    After the rsil reference raised the fast_hot currents, the tripler pair reached 1.387 V at fast_hot. Fixed with a pair bias one Vbe plus 0.62 V and a 170 ohm tail.
 
+Oscillation of the LO amplifier once extracted
+   On the extracted cells the LO amplifier grew a 97 GHz line of 24 mV at lo_p at fast_hot, and at fast_hot and -20 C it oscillated at 98 GHz with 0.23 V peak. The cascodes' output has a negative common-mode conductance of about -1.5 mS near 100 GHz, and with the tuning capacitor across the tank the output common mode resonated with the coils near 98 GHz, where their loss is smaller than that. The schematic had been stable only through its estimated 10 fF wire loads to ground, and oscillated at 105 GHz without them. The tank is now tuned by one capacitor a side from each coil pin to gnd (XC3A, XC3B, 4.55 um), which puts the common-mode resonance at 69 to 78 GHz with a net conductance of at least +1.06 mS there. The lochain bench now prints what is left at lo_p after the 20 GHz harmonics are taken out (project row lo_spur, at most -30 dB). The old tuning gives +12.2 dB there at fast_hot and the present one -45.7 dB (lochain runs on the extracted cells).
+
+Load tank detuned by the extracted wiring
+   With the 5 um load capacitor XC4 on the extracted tripler, lo3 fell to 0.082 V and lo_p to 0.155 V at tt. XC4 is now 4.1 um, which brings lo_p back to 0.20 V.
+
+Coupling asymmetry from a neighbouring capacitor
+   The tripler's 36 um decoupling capacitor beside XC2 added about 1 fF on base_n. It was moved 6 um away, and the LO amplifier's decoupling capacitor likewise.
+
+Split pair changed the LO level
+   Splitting the pair devices into single-emitter instances for layout moved lo_p at tt from 0.205 to 0.208 V, and from 0.184 to 0.176 V at slow_cold, because the model's capacitances scale with the emitter count to a power below one (the substrate junction as (Nx/4)^0.8). The split is what is drawn, so it is kept.
+
 Detector
 --------
 
@@ -122,3 +134,30 @@ OTA input noise (open)
 
 Drift bench time on a failing design
    On the first cut the ifamp_settle run at tt passed signoff's 30 minute limit, because the collapse to the all-off state drives ngspice to tiny steps. The bench finishes in seconds on a design that settles, and a run that times out fails its row.
+
+Layout
+------
+
+Port labels on subcell shapes
+   Labels placed on shapes of the kit's npn cells were not seen by LVS. Each port label now sits on a patch of metal in the cell itself.
+
+gnd via stack on the vcc route
+   A via stack of gnd landed on the vcc route and shorted the two. The route was moved.
+
+Notches in the top metals
+   TM1.b where a narrower lead met a pad, and M2.b at the corners of the pair's crossing bridges. Both were mended in the script.
+
+Loads of the lochain bench in the analog configuration
+   Listing the mixer, detector and bias as cells without layout in the LO core's configuration failed the hrr2 row ("has no layout yet"). They are given there as plain subcircuits made from their schematics by `make netlists`.
+
+Schematics
+----------
+
+Each leaf schematic was redrawn for a reader and compared with the netlist that its former device table produced, with the same kit setup that LVS uses (copies of both netlists with their `**.subckt` and `**.ends` lines uncommented):
+
+.. code-block:: none
+
+   netgen -batch lvs "new.spice CELL" "ref.spice CELL" \
+     $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl CELL.out
+
+lna, mixer, detector, test_switch and ota ended "Circuits match uniquely". netgen treats the kit's X-prefixed devices as black boxes and compares connections only, so the sorted device lines of each pair of netlists were also compared and are the same, sizes included. ifamp was redrawn as the OTA, the feedback network cell ifamp_fb and the power-on timer. Its hierarchy, flattened with `flatten class` on ota and ifamp_fb before `lvs`, matches the former ifamp flattened with its ota uniquely. tripler and lo_amp match uniquely with property errors only, because their pair devices are split into single-emitter instances and the kit's setup deletes Nx, and they match with no property error once Nx is written as m in both copies. Their estimated wire loads moved to lo_chain before layout. The comparison was run once, on the redrawn cells before any later change.
