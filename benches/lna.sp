@@ -95,7 +95,7 @@ echo "nf_db = $&nf"
 
 * output 1 db point from a drive sweep
 * junction peaks over every drive up to the first one giving 300 mV at rfm
-save v(ib_lna) v(ib_mix) v(ifm_n) v(ifm_p) v(lo_n) v(lo_p) v(rf_in) v(rfm) v(vcc) v(xlna.b1) v(xlna.b2) v(xlna.c1) v(xlna.c2) v(xlna.e1) v(xlna.eb) v(xlna.o1) v(xlna.o2) v(xlna.e2) v(xmix.d1) v(xmix.d2) v(xmix.eb) v(xmix.rfb) v(xmix.x1) v(xmix.x2)
+save v(ib_lna) v(ib_mix) v(ifm_n) v(ifm_p) v(lo_n) v(lo_p) v(rf_in) v(rfm) v(vcc) v(xlna.b1) v(xlna.b2) v(xlna.c1) v(xlna.c2) v(xlna.e1) v(xlna.eb) v(xlna.o1) v(xlna.o2) v(xlna.e2) v(xmix.d1) v(xmix.d2) v(xmix.eb) v(xmix.rfb) v(xmix.x1) v(xmix.x2) v(xmix.quad_p) v(xmix.quad_n)
 set o1db = 0
 set prev_out = 0
 set prev_comp = 0
@@ -141,13 +141,13 @@ foreach emf 0.01 0.03 0.045 0.06 0.075 0.09 0.11 0.13 0.15
     let vce_max_v = top(vce_max_v, vecmax(v(xmix.x2) - v(xmix.d2)))
     let vbc_max_v = top(vbc_max_v, vecmax(v(xmix.rfb) - v(xmix.x2)))
     let vce_max_v = top(vce_max_v, vecmax(v(ifm_p) - v(xmix.x1)))
-    let vbc_max_v = top(vbc_max_v, vecmax(v(lo_p) - v(ifm_p)))
+    let vbc_max_v = top(vbc_max_v, vecmax(v(xmix.quad_p) - v(ifm_p)))
     let vce_max_v = top(vce_max_v, vecmax(v(ifm_n) - v(xmix.x1)))
-    let vbc_max_v = top(vbc_max_v, vecmax(v(lo_n) - v(ifm_n)))
+    let vbc_max_v = top(vbc_max_v, vecmax(v(xmix.quad_n) - v(ifm_n)))
     let vce_max_v = top(vce_max_v, vecmax(v(ifm_n) - v(xmix.x2)))
-    let vbc_max_v = top(vbc_max_v, vecmax(v(lo_p) - v(ifm_n)))
+    let vbc_max_v = top(vbc_max_v, vecmax(v(xmix.quad_p) - v(ifm_n)))
     let vce_max_v = top(vce_max_v, vecmax(v(ifm_p) - v(xmix.x2)))
-    let vbc_max_v = top(vbc_max_v, vecmax(v(lo_n) - v(ifm_p)))
+    let vbc_max_v = top(vbc_max_v, vecmax(v(xmix.quad_n) - v(ifm_p)))
     let vce_max_v = top(vce_max_v, vecmax(v(ib_mix) - v(xmix.eb)))
     let vbc_max_v = top(vbc_max_v, vecmax(v(ib_mix) - v(ib_mix)))
     set vce_keep = $&vce_max_v

@@ -37,7 +37,7 @@ vref vref 0 0.6
 .control
 set num_threads=1
 define top(a, b) (a + b + abs(a - b)) / 2
-save v(ifm_n) v(ifm_p) v(lo_n) v(lo_p) v(rfm) v(vcc) v(vcc_mix) v(xlna.b1) v(xlna.b2) v(xlna.c1) v(xlna.c2) v(xlna.e1) v(xlna.e2) v(xlna.o1) v(xlna.o2) v(xmix.d1) v(xmix.d2) v(xmix.rfb) v(xmix.x1) v(xmix.x2) v(ifm_p) v(ifm_n) v(lo_p) v(lo_n) i(vcc) i(vmix)
+save v(ifm_n) v(ifm_p) v(lo_n) v(lo_p) v(rfm) v(vcc) v(vcc_mix) v(xlna.b1) v(xlna.b2) v(xlna.c1) v(xlna.c2) v(xlna.e1) v(xlna.e2) v(xlna.o1) v(xlna.o2) v(xmix.d1) v(xmix.d2) v(xmix.rfb) v(xmix.x1) v(xmix.x2) v(xmix.quad_p) v(xmix.quad_n) v(ifm_p) v(ifm_n) v(lo_p) v(lo_n) i(vcc) i(vmix)
 tran 0.5p 10n 0 0.5p
 
 * fundamentals over the last 8 ns: two if cycles, whole rf and lo cycles
@@ -87,13 +87,13 @@ let vbc_max_v = top(vbc_max_v, vecmax(v(rfm) - v(xmix.x1)))
 let vce_max_v = top(vce_max_v, vecmax(v(xmix.x2) - v(xmix.d2)))
 let vbc_max_v = top(vbc_max_v, vecmax(v(xmix.rfb) - v(xmix.x2)))
 let vce_max_v = top(vce_max_v, vecmax(v(ifm_p) - v(xmix.x1)))
-let vbc_max_v = top(vbc_max_v, vecmax(v(lo_p) - v(ifm_p)))
+let vbc_max_v = top(vbc_max_v, vecmax(v(xmix.quad_p) - v(ifm_p)))
 let vce_max_v = top(vce_max_v, vecmax(v(ifm_n) - v(xmix.x1)))
-let vbc_max_v = top(vbc_max_v, vecmax(v(lo_n) - v(ifm_n)))
+let vbc_max_v = top(vbc_max_v, vecmax(v(xmix.quad_n) - v(ifm_n)))
 let vce_max_v = top(vce_max_v, vecmax(v(ifm_n) - v(xmix.x2)))
-let vbc_max_v = top(vbc_max_v, vecmax(v(lo_p) - v(ifm_n)))
+let vbc_max_v = top(vbc_max_v, vecmax(v(xmix.quad_p) - v(ifm_n)))
 let vce_max_v = top(vce_max_v, vecmax(v(ifm_p) - v(xmix.x2)))
-let vbc_max_v = top(vbc_max_v, vecmax(v(lo_n) - v(ifm_p)))
+let vbc_max_v = top(vbc_max_v, vecmax(v(xmix.quad_n) - v(ifm_p)))
 echo "vce_max_v = $&vce_max_v"
 echo "vbc_max_v = $&vbc_max_v"
 
