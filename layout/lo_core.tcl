@@ -7,11 +7,11 @@ gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 # sizes (um), as in the schematics
 set size {
     tripler.dc_block 25.8  tripler.load_tune 4.1  tripler.tail_tune 8  tripler.decoupling 36
-    tripler.termination {4 0.6}  tripler.tail {4 2.46}
-    tripler.replica {1 3.6}  tripler.mirror {1 3.6}  tripler.shift {1 23.7}  tripler.feed {1 3.7}
+    tripler.termination {4 0.6}  tripler.tail {4 2.6}
+    tripler.replica {1 3.6}  tripler.mirror {1 3.6}  tripler.shift {1 25}  tripler.feed {1 3.7}
     lo_amp.coupling 16.3  lo_amp.tank_tune 4.55  lo_amp.decoupling 26
-    lo_amp.base_feed {1 7.5}  lo_amp.tail {8 1.66}
-    lo_amp.replica {1 3.6}  lo_amp.mirror {1 3.6}  lo_amp.shift {1 4.5}  lo_amp.feed {1 8.3}
+    lo_amp.base_feed {1 7.5}  lo_amp.tail {8 1.1}
+    lo_amp.replica {1 3.6}  lo_amp.mirror {1 3.6}  lo_amp.shift {1 3.0}  lo_amp.feed {1 8.3}
 }
 
 # npn13G2 cells abut at their own width

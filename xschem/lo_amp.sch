@@ -161,8 +161,8 @@ T {Each goes to gnd, not across the tank, so the output} 560 -450 0 0 0.2 0.2 {}
 T {common mode resonates near 75 GHz, where the coils'} 560 -425 0 0 0.2 0.2 {}
 T {loss outweighs the cascodes' negative conductance.} 560 -400 0 0 0.2 0.2 {}
 C {lab_wire.sym} 0 80 0 0 {name=l17 lab=tail}
-C {sg13g2_pr/rppd.sym} 0 210 0 0 {name=XR3 w=8e-6 l=1.66e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {tail: 59 ohm, 2.4 mA at 0.145 V in limiting} -290 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 210 0 0 {name=XR3 w=8e-6 l=1.1e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {tail: 46 ohm, about 2.4 mA with the lo on} -290 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -2760 100 0 1 {name=XQ5 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -2820 100 0 0 {name=l18 lab=gnd}
 T {vbe replica: 100 uA} -2960 140 0 0 0.2 0.2 {}
@@ -175,8 +175,8 @@ T {1 kohm: pin near 0.9 V} -2960 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -2560 230 0 0 {name=XR5 w=1e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_wire.sym} -2560 200 0 0 {name=l21 lab=mirror_emitter}
 T {matches the replica resistor} -2540 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -2560 -80 0 0 {name=XR6 w=1e-6 l=4.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {base bias 0.12 V above one vbe, for vbc at slow_cold} -2900 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -2560 -80 0 0 {name=XR6 w=1e-6 l=3.0e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {base bias 0.08 V above one vbe: input vbc at slow_cold} -2900 -140 0 0 0.2 0.2 {}
 C {lab_wire.sym} -1820 0 0 0 {name=l22 lab=shift}
 C {sg13g2_pr/npn13G2.sym} -1800 0 0 0 {name=XQ7 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -1740 0 0 1 {name=l23 lab=gnd}

@@ -185,8 +185,8 @@ T {tunes the load coils to 60 GHz} -200 -90 0 0 0.2 0.2 {}
 T {with the drawn wiring} -200 -65 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 190 0 0 {name=XC3 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 T {tunes the tail coil to 40 GHz} -210 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 310 0 0 {name=XR3 w=4e-6 l=2.46e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {tail: 170 ohm, 4.5 mA at 0.76 V in limiting} -290 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 310 0 0 {name=XR3 w=4e-6 l=2.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {tail: 180 ohm, flat over temperature: about 4.5 mA in limiting} -290 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -3060 100 0 1 {name=XQ3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -3120 100 0 0 {name=l13 lab=gnd}
 T {vbe replica: 100 uA} -3260 140 0 0 0.2 0.2 {}
@@ -199,8 +199,8 @@ T {1 kohm: pin near 0.9 V} -3260 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -2860 230 0 0 {name=XR5 w=1e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_wire.sym} -2860 200 0 0 {name=l16 lab=mirror_emitter}
 T {matches the replica resistor} -2840 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -2860 -80 0 0 {name=XR6 w=1e-6 l=23.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {pair bias 0.62 V above one vbe} -3140 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -2860 -80 0 0 {name=XR6 w=1e-6 l=25e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {pair bias 0.65 V above one vbe: pair vce 1.38 V at 1.89 V and -20 C} -3140 -100 0 0 0.2 0.2 {}
 C {lab_wire.sym} -2420 0 0 0 {name=l17 lab=shift}
 C {sg13g2_pr/npn13G2.sym} -2400 0 0 0 {name=XQ5 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -2340 0 0 1 {name=l18 lab=gnd}
