@@ -42,8 +42,11 @@ Mixer
 LO too weak in the mixer bench
    Driven through 200 ohm alone, the quad's input capacitance left 0.05 V at lo_p. A bare coil gave LO peaks of vcc + 0.29 V from the harmonics and a Vbc of 0.5 V. The bench now drives the port through a 70 pH tank with 50 fF to vcc.
 
-Conversion gain and Vbc (open)
-   The conversion gain from rfm to ifm is -1.8 dB at tt in the mixer bench against a plan value of -1 dB, and in the channel bench the quad reaches a forward Vbc of 0.41 V at tt and 0.43 V at fast_hot at the LO peaks. The load is held by the 0.15 V drop and the quad's Vbc, and less degeneration costs the input 1 dB point. The channel still meets its row with margin. The vbc_max row stands on the pending list.
+Conversion gain (open)
+   The conversion gain from rfm to ifm is -1.9 dB at tt in the mixer bench against a plan value of -1 dB. The load is held by its drop and the quad's Vbc, and less degeneration costs the input 1 dB point. The channel meets its row with margin, and the plan target stays on the pending list.
+
+Quad Vbc at the LO peaks
+   With its bases on the LO port at vcc, the quad reached a forward Vbc of 0.41 V at tt and 0.43 V at fast_hot in the channel bench, because the LO port swung from 1.597 to 2.053 V about a 1.80 V mean while ifm_p fell to 1.654 V. Four attempts were made on the channel bench. The new bias alone gave 0.401 V at tt and 0.426 V at 85 C with bcs resistors, the largest value falling in the first LO cycles, 13 mV above the steady state. About 780 ohm of rppd damping across the LO tank cut the LO spread to 0.098 to 0.171 V, because the LO amplifier runs near the edge of limiting, and it was dropped. The quad's bases were then coupled to the LO port through 0.6 pF a side and fed from quad_bias, a constant-gm drop of about 65 mV below vcc that tracks the load drop over temperature, which gave 0.300 V at tt. A diode (QD) above the copy transistor QQ brought QQ's Vce from 1.49 V to about 0.7 V. The channel now gives 0.27, 0.33 and 0.30 V at tt, slow_cold and fast_hot (channel runs on the extracted LO core), and at most 0.35 V at the crossings.
 
 LO chain
 --------
