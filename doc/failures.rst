@@ -12,6 +12,18 @@ Reference current far off
 Output spread too wide with an rppd reference
    An rppd reference gave 68, 89 and 116 uA at slow_cold, tt and fast_hot, which put the mixer's load drop at 0.18 V at fast_hot. Fixed with an rsil reference resistor, whose rising temperature coefficient offsets the supply and Vsg. The outputs now sit near 86, 102 and 120 uA.
 
+RF bias following supply, temperature and resistor
+   The hv PMOS over rsil reference moved every RF current with vcc, temperature and the resistor corner, and at crossings inside the specified ranges the channel's power spanned 23 to 66 mW and the mixer-output gain fell to 4.8 dB at slow process, 1.71 V and 85 C. The bias block is now a Delta-Vbe over R core (npn13G2 1x and 8x, 5.4 kohm of rppd) with cascoded hv PMOS outputs: constant-gm currents for the LNA, mixer, detector and IF amplifier, and a flat current (2.5 core units plus 7 units of Vbe over R) for the tripler and LO amplifier. At tt the constant-gm outputs are 84, 100 and 119.5 uA at -20, 27 and 85 C, the flat outputs move by under 1% over temperature, and every output moves by under 1% over 1.71 to 1.89 V (bias_startup bench). The same V6 crossing now gives 9.1 dB.
+
+Cascode bias stack too tall
+   The first cut put a PMOS, 20 kohm and a diode in series for the cascode gate, which left the output devices at a Vsd of 0.08 V, and the currents followed vcc by 20%. The diode alone under the 20 kohm resistor leaves about 0.2 V across each output device.
+
+Zero-current state of the core
+   Without a kick the core stayed at 1.4 nA after a vcc step. The start-up branch (a small copy of the core current, a weak pull-down and a device that drives the core's base line while the copy is low) leaves that state in under 0.5 us and draws under 0.8 uA once the core runs.
+
+Overshoot after a 1 us ramp
+   The cascode gate line's capacitance lags a 1 us vcc ramp, so the outputs overshoot by up to 9% as vcc reaches full and settle in about 0.3 us with no dip below the settled value. The start-up rows read the error 5 us after the ramp.
+
 Channel
 -------
 
