@@ -81,6 +81,12 @@ Tripler bias regulator Vce
 Tripler Vce after the bias change
    After the rsil reference raised the fast_hot currents, the tripler pair reached 1.387 V at fast_hot. Fixed with a pair bias one Vbe plus 0.62 V and a 170 ohm tail.
 
+LO amplifier input Vbc with the flat bias
+   With the flat LO-chain current the LO amplifier's input pair reached a forward Vbc of 0.397 V at slow_cold. The base shift XR6 went from 4.5 to 3.0 um (0.12 to about 0.08 V above one Vbe) and the tail resistor from 1.66 to 1.1 um to keep the current, which gives 0.353 V in the channel bench.
+
+Tripler pair Vce at 1.89 V and -20 C
+   The pair's Vce is highest at high supply and cold. With the flat current, XR6 went from 23.7 to 25 um (the pair bias 0.65 V above one Vbe) and the tail resistor from 2.46 to 2.6 um, which puts the pair at 1.364 V in the lochain bench and 1.376 V in the channel at that crossing, against the 1.38 V design target. The pair bias stays a Vbe plus the flat current times XR6 rather than a bias flat over temperature: with the tripler's bias pin carrying a flat current, a part cancelling the Vbe slope would need a constant-gm current that the pin does not carry, and the present scheme keeps the tail drop between 0.57 and 0.63 V and the pair bias between 1.41 and 1.51 V over the range.
+
 Oscillation of the LO amplifier once extracted
    On the extracted cells the LO amplifier grew a 97 GHz line of 24 mV at lo_p at fast_hot, and at fast_hot and -20 C it oscillated at 98 GHz with 0.23 V peak. The cascodes' output has a negative common-mode conductance of about -1.5 mS near 100 GHz, and with the tuning capacitor across the tank the output common mode resonated with the coils near 98 GHz, where their loss is smaller than that. The schematic had been stable only through its estimated 10 fF wire loads to ground, and oscillated at 105 GHz without them. The tank is now tuned by one capacitor a side from each coil pin to gnd (XC3A, XC3B, 4.55 um), which puts the common-mode resonance at 69 to 78 GHz with a net conductance of at least +1.06 mS there. The lochain bench now prints what is left at lo_p after the 20 GHz harmonics are taken out (project row lo_spur, at most -30 dB). The old tuning gives +12.2 dB there at fast_hot and the present one -45.7 dB (lochain runs on the extracted cells).
 
