@@ -17,10 +17,11 @@ detector: lo port at 0.1 V then 0.2 V peak a side, det through the test switch t
 vcc vcc 0 {vdd}
 vif vdd_if 0 {vdd_if}
 
-* lo port tank as at the lo amplifier output, with its tuning and output capacitance
+* lo port tank as at the lo amplifier output, tuned to gnd on each side as the lo amplifier is
 xltank_p lo_p vcc coil l=60p f0=60e9
 xltank_n lo_n vcc coil l=60p f0=60e9
-ctank lo_p lo_n 30f
+ctank_p lo_p 0 60f
+ctank_n lo_n 0 60f
 
 * 60 GHz drive from 1 kohm, close to the cascode's current drive, antiphase, stepped up at t_step
 * (a whole number of cycles)

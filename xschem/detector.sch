@@ -64,11 +64,11 @@ T {100 uA bleed} -190 75 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 150 0 0 {name=XR2 w=1e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {matches the
 replica resistor} 15 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 60 0 0 {name=XR3 w=1e-6 l=7.64e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 60 0 0 {name=XR3 w=1e-6 l=5.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {level shift
 divider, top} 400 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 150 0 0 {name=XR4 w=1e-6 l=11.06e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {det is 0.59
+T {det is 0.66
 of hold} 315 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 170 0 0 {name=XC2 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 T {0.2 pF
