@@ -172,23 +172,27 @@ C {lab_wire.sym} 1160 50 0 1 {name=l10 lab=cpr}
 C {lab_wire.sym} 1100 270 0 0 {name=l11 lab=ctail}
 C {lab_wire.sym} 1400 -240 0 0 {name=l12 lab=vbc}
 C {lab_pin.sym} 820 0 0 0 {name=l13 lab=cmc}
-C {sg13g2_pr/sg13_lv_pmos.sym} -180 -280 0 1 {name=XM3 l=1.5u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 -280 0 1 {name=XM3 l=1.5u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=41p ad=38p ps=228.2u pd=207.6u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 -280 0 0 {name=XM4 l=1.5u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
+as=79p ad=76p ps=435.8u pd=415.2u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 -280 0 0 {name=XM4 l=1.5u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=41p ad=38p ps=228.2u pd=207.6u}
+as=79p ad=76p ps=435.8u pd=415.2u}
 T {stage 1 loads, 0.57 mA: long L
-for low gm and flicker} -150 -375 0 0 0.2 0.2 {}
+for low gm and flicker, wide for
+a low Vsg that leaves the cascode
+in saturation at 1.14 V and 85 C} -150 -375 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -120 -200 3 0 {name=XR1 w=1e-6 l=73e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 120 -200 1 0 {name=XR2 w=1e-6 l=73e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 T {100k each: CM sense
 of the stage 1 loads} -90 -265 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -120 -140 3 0 {name=XC6 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 120 -140 1 0 {name=XC7 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
-T {0.4 pF each: the load gates follow
+C {sg13g2_pr/cap_cmim.sym} -120 -140 3 0 {name=XC6 model=cap_cmim w=18.5e-6 l=18.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 120 -140 1 0 {name=XC7 model=cap_cmim w=18.5e-6 l=18.5e-6 m=1 spiceprefix=X}
+T {0.5 pF each: the load gates follow
 the stage 1 CM at high frequency, so
-the input CM path through Cf stays weak} -180 -125 0 0 0.2 0.2 {}
+the input CM path through Cf stays weak.
+Scaled with the load gates for the
+CMFB margin at ss and -20 C} -180 -125 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -80 -40 0 0 {name=XM19 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=1.9p ps=21.36u pd=10.76u}
@@ -228,24 +232,27 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=41p ad=38p ps=228.2u pd=207.6u}
 T {tail: 50x ibias,
 about 1.1 mA} 100 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -420 -280 0 1 {name=XM6 l=0.5u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -420 -280 0 1 {name=XM6 l=0.5u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=22p ad=19p ps=124.4u pd=103.8u}
+as=41p ad=38p ps=228.2u pd=207.6u}
 T {stage 2, about 0.75 mA:
 short L keeps the
-Miller node light} -700 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -280 0 0 {name=XM7 l=0.5u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+Miller node light, wide
+for a Vdsat well under the
+0.36 V left at the output
+peak at 1.14 V} -700 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -280 0 0 {name=XM7 l=0.5u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=22p ad=19p ps=124.4u pd=103.8u}
+as=41p ad=38p ps=228.2u pd=207.6u}
 T {stage 2 half} 540 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -260 -100 1 0 {name=XCC1 model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -360 -100 1 0 {name=XRZ1 w=2e-6 l=2.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -360 -100 1 0 {name=XRZ1 w=2e-6 l=3.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {Miller cap 1.1 pF: loop
 crossover above 60 MHz} -430 -175 0 0 0.2 0.2 {}
-T {nulling R 350 ohm:
+T {nulling R 470 ohm:
 zero near the output pole} -430 -75 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 260 -100 3 0 {name=XCC2 model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 360 -100 3 0 {name=XRZ2 w=2e-6 l=2.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 360 -100 3 0 {name=XRZ2 w=2e-6 l=3.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {Miller cap and
 nulling R, half} 250 -175 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -340 40 0 0 {name=XCW3 model=cparasitic C=10f spiceprefix=X}
