@@ -310,10 +310,14 @@ as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 T {mirror into the gain resistor:
 more follower current as
 the gates fall} 1320 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1280 -170 0 0 {name=XR31 w=1e-6 l=365e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-T {500k: servo gain about 4 at
-the sink gates, poles above
-10 MHz} 1380 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1280 -170 0 0 {name=XR31 w=1e-6 l=730e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+T {1M: servo gain about 8 at
+the sink gates, its pole far
+above the servo's crossover.
+The ceiling, tail current
+times 1M, is about 0.96 V at ss
+and -20 C, where 500k left the
+servo saturated} 1380 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 -200 0 0 {name=XM39 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
