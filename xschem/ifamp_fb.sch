@@ -317,7 +317,7 @@ above the servo's crossover.
 The ceiling, tail current
 times 1M, is about 0.96 V at ss
 and -20 C, where 500k left the
-servo saturated} 1380 -200 0 0 0.2 0.2 {}
+servo saturated} 1430 -285 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 -200 0 0 {name=XM39 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}

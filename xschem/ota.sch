@@ -189,10 +189,9 @@ of the stage 1 loads} -90 -265 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -120 -140 3 0 {name=XC6 model=cap_cmim w=18.5e-6 l=18.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 120 -140 1 0 {name=XC7 model=cap_cmim w=18.5e-6 l=18.5e-6 m=1 spiceprefix=X}
 T {0.5 pF each: the load gates follow
-the stage 1 CM at high frequency, so
-the input CM path through Cf stays weak.
-Scaled with the load gates for the
-CMFB margin at ss and -20 C} -180 -125 0 0 0.2 0.2 {}
+the stage 1 CM at high frequency, which
+keeps the input CM path through Cf weak
+and the CMFB margin at ss and -20 C} -180 -125 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -80 -40 0 0 {name=XM19 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=1.9p ps=21.36u pd=10.76u}
