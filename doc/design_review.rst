@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan, and a second reading of the plan added four cases. Each finding is kept here with the run that covers it in this project. A run marked "not built yet" belongs to a part that does not exist yet, and its case stands on the pending list.
+The plan was reviewed before any design work by reviewers who had only the specification and the plan, and a second reading of the plan added four cases. The first landing of the channel was then reviewed as a design, and the revised bias that this asked for was reviewed once more. Each finding is kept here with the run that covers it in this project. A run marked "not built yet" belongs to a part that does not exist yet, and its case stands on the pending list.
 
 Plan review
 -----------
@@ -104,6 +104,82 @@ Second reading
      - The detector row is read at atest through the transistor switch with the meter load, and a transistor run with tone_en high checks the tone gain.
      - detector bench (detector row read at atest) and ifamp_tone bench (project row tone_gain)
 
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Tag
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - serious
+     - The leaf schematics were written by a script from device tables, every device on a grid and every pin joined by a net label, so no pair, tail or tank could be read.
+     - Every leaf is drawn in xschem as the source, with wires, mirrored pairs and the reason for each size beside its device. The script, the tables and their rebuilt checks are gone. The IF amplifier is drawn as three cells (ota, ifamp_fb and the power-on timer in ifamp).
+     - one netgen comparison of each redrawn cell with the netlist that its table produced, recorded in the design failures (Schematics); every row at every corner
+   * - V2
+     - serious
+     - The mixer quad's forward Vbc reached 0.41 V at tt and 0.43 V at fast_hot, because its bases sat on the LO port at vcc and the LO peaks rose 0.25 V above it.
+     - The quad's bases are coupled to the LO port through 0.6 pF a side and biased a constant-gm drop (about 65 mV at 27 C) below vcc, which tracks the load drop over temperature. Four attempts are recorded in the design failures.
+     - vbc_max row at every corner, and the channel bench at the crossings (``make crossed``)
+   * - V3
+     - serious
+     - The IF amplifier's gate servo and the shunt regulators of the tripler's pair bias and the LO amplifier's base bias had no stability run.
+     - Step runs of each loop.
+     - bias_loops bench (rows trip_regulator and loamp_regulator, a 20 uA load step on each regulated node), ifamp_servo bench (rows ifamp_servo_overshoot and ifamp_servo_settle, a 100 pA leakage step out of each gate), bias_startup bench (ringing rows of the bias core), each at every corner and at the crossings
+   * - V4
+     - moderate
+     - ifamp_loop and the noise run rebuilt the IF amplifier's feedback network by hand, so an edit of the amplifier left them on the old circuit.
+     - The feedback network is its own cell (ifamp_fb) with the OTA-output side as ports, and both benches instantiate ota and ifamp_fb. The noise run is a bench of its own (ifamp_noise).
+     - ifamp_loop and ifamp_noise benches
+   * - V5
+     - moderate
+     - Nothing showed that the IF amplifier comes back from an overload during operation, while the DC solution also admits an all-off state.
+     - A recovery run: the largest step that the mixer can give (0.15 V a side for 10 us) and a 5% vcc step, with a 2 MHz pilot whose gain is read before and 50 us after each event. The amplifier comes back in every run. The differential output left by the echo decays with the input high-pass time constant, as it must in a capacitively coupled amplifier.
+     - ifamp_recovery bench (rows ifamp_recovery_gain and ifamp_recovery_cm) at every corner and at the crossings
+   * - V6
+     - serious
+     - The RF bias followed supply, temperature and the resistor corner, so at slow process, 1.71 V and 85 C the mixer-output gain was 4.8 dB against its 8 dB row, and cold at high supply the quad's Vbc reached 0.54 to 0.61 V.
+     - A Delta-Vbe over R bias block with a start-up circuit: constant-gm currents for the LNA, mixer, detector and IF amplifier, flat currents for the tripler and LO amplifier, cascoded outputs independent of vcc.
+     - bias_startup bench (start-up rows after a 1 ns step and 1 us and 1 ms vcc ramps) at every corner, and the channel and block benches at the crossings (``make crossed``, results in the corner runs)
+
+Review of the revised bias
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Tag
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - serious
+     - With constant-gm currents everywhere the LO amplitude rises 18% at 85 C (31% with bcs resistors), and the quad's Vbc reaches 0.51 V.
+     - The LO chain takes flat currents. The quad's bases sit a constant-gm drop below vcc behind their coupling capacitors, so the LO peak no longer adds to the load drop at the quad's base.
+     - vbc_max at every corner, and the channel bench at slow_bcs_hot (slow transistors, bcs passives, 85 C) in the crossed runs
+   * - B2
+     - minor
+     - At slow process, -20 C, 1.71 V and bcs resistors the LO amplifier's input devices reached a forward Vbc of 0.42 V.
+     - The LO amplifier's base shift is cut from 0.12 to about 0.08 V, with its tail resistor lowered to keep the current.
+     - the HBT extremes of the lochain bench at slow_bcs_cold in the crossed runs
+   * - B3
+     - minor
+     - A PTAT tail drop under the tripler pair left the pair bias without headroom at slow process, 85 C and 1.71 V, and the pair's Vce reached 1.51 V at 1.89 V and -20 C.
+     - The pair bias is one Vbe plus the flat current times a resistor, not a bias flat over temperature, because the tripler's bias pin carries a flat current and a part cancelling the Vbe slope would need a constant-gm one. The tail drop stays between 0.57 and 0.63 V, and the pair's Vce is sized at 1.89 V and -20 C.
+     - vce_max at every corner, and the lochain and channel benches at typical_cold_high and slow_cold_high in the crossed runs
+   * - B4
+     - minor
+     - The OTA's gm falls with temperature, so at slow process, 1.14 V and 85 C the loop crossover fell below 60 MHz.
+     - The OTA's stage 1 loads and stage 2 were widened for headroom at 1.14 V and 85 C, and the nulling resistor and stage 1 common-mode capacitors retuned. The crossover there is 60.5 MHz.
+     - ifamp_loop and ifamp benches at slow_hot_low in the crossed runs
+
 Found during design
 -------------------
 
@@ -126,3 +202,28 @@ Found during design
      - The test switch with 2 and 4 um pass devices had about 13 kohm at slow_cold with det near mid-rail, so the 20 pF meter at atest read 40% short.
      - Pass devices 20 and 40 um wide.
      - detector bench, read at atest
+   * - D3
+     - serious
+     - On the extracted cells the LO amplifier's output common mode resonated with the tank coils near 98 GHz, where the cascodes' output conductance is negative, and it oscillated at fast_hot and -20 C.
+     - The tank is tuned by one capacitor a side to gnd in place of one across it, which moves the common-mode resonance to 69 to 78 GHz with a positive net conductance.
+     - lochain bench (project row lo_spur, the rest at lo_p off the 20 GHz harmonics) at every corner and at the crossings
+   * - D4
+     - serious
+     - At slow transistors, bcs passives and -20 C the OTA's stage 1 tail falls into triode at the lowest supply, stage 1 gains a common-mode path, and the CMFB phase margin was 34.7 degrees.
+     - Feedforward capacitors from the stage 1 outputs to the load gates, 0.5 pF a side after the OTA's resize.
+     - ifamp_loop at slow_bcs_cold in the crossed runs (cmfb_pm row)
+   * - D5
+     - serious
+     - At 1.14 V and 85 C the OTA's stage 1 loads and stage 2 ran at a Vdsat near 0.34 V, which pushed the cascodes and the input pair into triode, and HD3 was -51.9 dBc at fast_hot_low against -60 dBc.
+     - Stage 1 loads 400 um and stage 2 200 um wide at the same currents.
+     - ifamp bench at the crossings (ifamp_hd3 row)
+   * - D6
+     - minor
+     - At slow_bcs_cold the gate servo sat near its ceiling, and a 100 pA leakage step pulled the gates down by 0.7 V.
+     - Servo gain resistor 1 Mohm in place of 500 kohm.
+     - ifamp_servo at slow_bcs_cold in the crossed runs
+   * - D7
+     - serious
+     - With the LO port stand-in of the detector bench tuned to gnd on each side as the LO amplifier now is, the detector step read at atest fell to 38 mV at slow_cold against 40 mV, because the followers' common-mode current at twice the LO frequency lowers the peaks they hold.
+     - The detector's divider takes 0.66 of the hold node in place of 0.59, which the det window (0.5 to 0.9 V) now allows.
+     - detector bench at every corner and at the crossings
