@@ -156,6 +156,24 @@ OTA input noise (open)
 Drift bench time on a failing design
    On the first cut the ifamp_settle run at tt passed signoff's 30 minute limit, because the collapse to the all-off state drives ngspice to tiny steps. The bench finishes in seconds on a design that settles, and a run that times out fails its row.
 
+CMFB margin at slow transistors, bcs passives and -20 C
+   The crossed runs gave a CMFB phase margin of 34.7 degrees at slow_bcs_cold. At the lowest supply and cold the stage 1 tail sits in triode (Vds 0.10 V against a Vdsat of 0.18 V), so stage 1 has a common-mode gain, and the output common mode returns through Cf to the gates and through stage 1 as a positive loop with a gain near 0.8. Above about 0.6 MHz the load gates no longer follow the stage 1 common mode. An ideal tail gave 103 degrees and no feedforward capacitors -49 degrees, while a wider tail or a stronger CMFB mirror made it worse. The feedforward capacitors from the stage 1 outputs to the load gates were raised to 0.4 pF (0.5 pF after the resize below), which gives 54.6 degrees there (ifamp_loop, crossed corners).
+
+HD3 at 1.14 V and 85 C
+   HD3 was -51.9 dBc at fast_hot_low and -58.5 dBc at slow_hot_low against the -60 dBc row, while the locked corners passed. The stage 1 PMOS loads ran at a Vsg of 0.66 V, which left d1 near 0.48 V and pushed the cascodes (Vds 0.10 V against a Vdsat of 0.17 V) and the input pair into triode, and stage 2 had 0.36 V left at the high output peak, so the 2 MHz loop gain fell to 24.6 dB. The stage 1 loads were widened from 200 to 400 um and stage 2 from 100 to 200 um at the same currents. The doubled gate capacitance then cut the CMFB margin to 47.4 degrees at slow_bcs_cold, and the feedforward capacitors and the nulling resistor (350 to 470 ohm) were retuned in four steps to 0.5 pF. HD3 is now at most -65.0 dBc at every locked corner and crossing (ifamp bench).
+
+Gate servo out of range at slow_bcs_cold
+   The servo's control voltage sat at 0.40 V against its ceiling of 0.48 V (tail current times the 500 kohm gain resistor), and a 100 pA leakage step pulled the gates down by 704 mV. A 1 Mohm gain resistor gives 41.7 mV and 1.94 ms there. A doubled or tripled servo mirror widened the range but overshot by 29% and 52%, and was rejected.
+
+Harmonic bench stopped at fast_hot_low
+   Once the noise run instantiated the product's cells, its own bias cell stopped the harmonic transient with a step too small at fast_hot_low. The noise run is now a bench of its own (ifamp_noise).
+
+Recovery judged by the wrong figure
+   The first recovery bench drove 0.5 V a side into the mixer output, more than the mixer can give, and judged the differential output 50 us later. That output is the charge that the overload left on Cf, which relaxes with the input high-pass time constant (about 130 us at fast_hot and over 1 ms at tt), as in any capacitively coupled amplifier. The bench now applies the largest step that the mixer can give (0.15 V a side) and judges the working state by the gain of a 2 MHz pilot and the output common mode 50 us after each event. The amplifier never fell into its all-off state (lowest gate 0.54 V).
+
+OTA input noise raised by the servo resistor (open)
+   The noise bench holds the gates at the reference tap, where the balanced servo drives the pseudo-resistors in proportion to its gain resistor, so the 1 Mohm resistor raised the noise at 1 MHz from 5.6 to 6.3 nV/rtHz at tt and from 7.5 to 9.1 at fast_hot. It stays on the pending list as a plan target.
+
 Layout
 ------
 
