@@ -111,6 +111,9 @@ Stale drive calibration
 Meter behind the test switch unsettled
    With pass devices of 2 and 4 um the test switch had 2 kohm at tt and about 13 kohm at slow_cold with det near mid-rail. Against the 20 pF meter the reading at atest was 40% short at slow_cold. The pass devices are now 20 and 40 um wide, and the detector bench runs 60 ns a phase.
 
+Detector step with the LO port tuned to gnd
+   Once the detector bench's stand-in for the LO port was tuned to gnd on each side, as the LO amplifier is since its oscillation was mended, the step read at atest fell to 38.3 mV at slow_cold against 40 mV (44.4 at tt). The followers draw their current at the LO peaks of both sides, a common-mode current at twice the LO frequency, and the common-mode impedance of the port, now capacitive there, lowers the peaks they hold: the hold node moved by 74 mV for the 100 mV step, against 99 mV with the tuning across the port. The divider now takes 0.66 of the hold node in place of 0.59, since the bias change left det at 0.53 to 0.74 V. The step is 46.8 mV at slow_cold and at least 45.6 mV at every crossing (detector bench).
+
 IF amplifier
 ------------
 
