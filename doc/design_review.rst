@@ -227,3 +227,8 @@ Found during design
      - With the LO port stand-in of the detector bench tuned to gnd on each side as the LO amplifier now is, the detector step read at atest fell to 38 mV at slow_cold against 40 mV, because the followers' common-mode current at twice the LO frequency lowers the peaks they hold.
      - The detector's divider takes 0.66 of the hold node in place of 0.59, which the det window (0.5 to 0.9 V) now allows.
      - detector bench at every corner and at the crossings
+   * - D8
+     - serious
+     - The LNA's stage currents followed the HBT corner and temperature through the Vbe difference between its replica and its stages, so the mixer-output gain fell to 8.24 dB at slow transistors, bcs passives and 85 C, 0.24 dB from its row.
+     - A replica at the stages' current density feeds the stage bases through a PMOS mirror, and the base-current drops of both stages are equal.
+     - channel and lna benches at the crossings (cg_mixer row)

@@ -48,6 +48,9 @@ Series step-up coil at the output
 Compression search without a crossing
    At fast_hot the drive sweep of the LNA bench never reached 1 dB of compression and printed a zero. The sweep now reaches 0.15 V, and the bench prints a plain line in place of a number when no crossing is found.
 
+Stage currents not following the bias
+   With the constant-gm bias in place, Q1's current over ib_lna still spanned 24 to 40 over the crossings against 32 at tt, and the LNA gain 11.0 to 19.8 dB, which left the channel's mixer-output gain at 8.24 dB at slow_bcs_hot. The replica QB ran at 0.1 mA in one emitter and Q1 at 1.07 mA an emitter, and between those densities the Vbe difference is 73 to 111 mV over the corners, against 52 to 73 mV for an ideal diode, which the 60 mV across the emitter resistors cannot hide. Zeroing the base-current feeds left the ratio at 24.9 to 40.6, and doubling or tripling every drop made it worse (34 to 63) and put Q1's Vbc at 0.4 V. An emitter-follower base-current helper on QB starved the bias block at 1.71 V. The bias is now a copy of the pin current at QB's density (QM) mirrored 4:23 by hv PMOS into QR, a one-third copy of Q1 at Q1's own density whose collector feeds the stage bases, with RB1 raised to 1x14 um so that both stages see the same base-current drop. Q1's ratio is now 32.1 to 34.1 and the LNA gain 12.1 to 19.6 dB (lna bench at the corners and crossings). The rest of the spread follows the transistors' speed at 60 GHz rather than their current, and the bias costs 1.3 mA more.
+
 Mixer
 -----
 
