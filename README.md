@@ -19,14 +19,14 @@ Figures from `signoff run signoff/sustrio.toml` and `signoff run signoff/lo_core
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| channel_typical: conversion gain to the mixer output, 250 MHz IF | at least 8 dB | 14.5 | | | met |
-| cg_mixer: the same at every corner | at least 8 dB | 14.5 | 12.7 | 15.6 | met, extracted LO core |
+| channel_typical: conversion gain to the mixer output, 250 MHz IF | at least 8 dB | 14.8 | | | met |
+| cg_mixer: the same at every corner | at least 8 dB | 14.8 | 13.1 | 15.8 | met, extracted LO core |
 | vce_max: largest HBT collector-emitter voltage | at most 1.5 V | 1.25 | 1.19 | 1.35 | met, extracted LO core |
-| power, both supplies | at most 70 mW | 38.8 | | | met |
+| power, both supplies | at most 70 mW | 42.2 | | | met |
 | hrr2: second-harmonic rejection at the LO amplifier output | at least 25 dB | 40.1 | 39.8 | 40.2 | met, extracted |
 | hrr2_mismatch: the same, 20 samples at tt | at least 25 dB | 39.0 worst | | | met, extracted |
 | hrr1: fundamental rejection (stretch) | at least 30 dB | 45.5 | 44.1 | 40.5 | met, extracted |
-| lna_nf: LNA noise figure (stretch) | at most 7 dB | 4.6 | 5.4 | 4.1 | met, schematic |
+| lna_nf: LNA noise figure (stretch) | at most 7 dB | 4.5 | 5.2 | 3.9 | met, schematic |
 | ifamp_hd3: HD3 at 0.8 Vpp, 2 MHz | at most -60 dBc | -76.6 | -80.0 | -72.3 | met, schematic |
 | ifamp_pm: differential loop phase margin | at least 60 deg | 69.7 | 70.3 | 69.5 | met, schematic |
 | cmfb_pm: common-mode loop phase margin | at least 45 deg | 78.5 | 67.2 | 79.6 | met, schematic |
@@ -116,26 +116,26 @@ vcc_ok is raised by the controller once both supplies are within 5%. The IF ampl
 
 ## Verification
 
-`signoff run signoff/sustrio.toml` runs every bench at tt, slow_cold and fast_hot, and the rows with samples under fixed-seed mismatch at tt. The whole run took 4 min 19 s of wall time and 21 CPU-minutes with `-j 5` on 8 cores, and `signoff run signoff/lo_core.toml` (DRC, LVS, extraction, hrr2 and the layout fault) 11 s (runs of 2026-12-21). The times below are the wall time of each ngspice run, taken from its run folder, with one run a core.
+`signoff run signoff/sustrio.toml` runs every bench at tt, slow_cold and fast_hot, and the rows with samples under fixed-seed mismatch at tt. The whole run took 5 min 36 s of wall time and 22 CPU-minutes with `-j 4` on 8 cores, beside a run of `make crossed` on the other four cores, and `signoff run signoff/lo_core.toml` (DRC, LVS, extraction, hrr2 and the layout fault) 11 s (runs of 2026-12-21). The times below are the wall time of each ngspice run, taken from its run folder, with one run a core.
 
 | bench | rows | what it runs | runs | longest run | all runs |
 |---|---|---|---|---|---|
-| channel | channel_typical, cg_mixer, vce_max, power, vbc_max, channel_if_cm | sustrio on transistors, -40 dBm at 60.25 GHz and a 0 dBm 20 GHz LO from ground-referenced 50 ohm sources, 10 ns; DFT of the last 8 ns at 250 MHz by `scripts/measure.py` | 3 | 67 s | 183 s |
-| lochain | hrr2, hrr2_mismatch, hrr1, lo_spur | lo_chain with its coils, the mixer's LO port and the detector as load, 2 ns; DC operating point and extremes of every HBT in the log | 23 | 6 s | 112 s |
-| bias_loops | trip_regulator, loamp_regulator | the LO chain at its DC bias, 20 uA load steps on the tripler's pair bias and the LO amplifier's base bias | 3 | 8 s | 21 s |
-| bias_startup | bias start-up, ringing and draw rows | the bias block on its block loads after a 1 ns vcc step and 1 us and 1 ms ramps | 3 | 10 s | 29 s |
-| lna | lna_nf | lna with the mixer as load: .ac, .noise and a compression sweep | 3 | 29 s | 81 s |
+| channel | channel_typical, cg_mixer, vce_max, power, vbc_max, channel_if_cm | sustrio on transistors, -40 dBm at 60.25 GHz and a 0 dBm 20 GHz LO from ground-referenced 50 ohm sources, 10 ns; DFT of the last 8 ns at 250 MHz by `scripts/measure.py` | 3 | 69 s | 187 s |
+| lochain | hrr2, hrr2_mismatch, hrr1, lo_spur | lo_chain with its coils, the mixer's LO port and the detector as load, 2 ns; DC operating point and extremes of every HBT in the log | 23 | 6 s | 106 s |
+| bias_loops | trip_regulator, loamp_regulator | the LO chain at its DC bias, 20 uA load steps on the tripler's pair bias and the LO amplifier's base bias | 3 | 8 s | 23 s |
+| bias_startup | bias start-up, ringing and draw rows | the bias block on its block loads after a 1 ns vcc step and 1 us and 1 ms ramps | 3 | 9 s | 27 s |
+| lna | lna_nf | lna with the mixer as load: .ac, .noise and a compression sweep | 3 | 33 s | 96 s |
 | mixer | none | mixer through the LNA at -27 dBm, 10 ns, conversion gain and compression | not run by signoff | | |
-| ifamp | ifamp_hd3 | ifamp from the mixer's output impedance, 2 MHz at 0.8 Vpp past the precharge, and the 20 MHz gain | 3 | 50 s | 148 s |
+| ifamp | ifamp_hd3 | ifamp from the mixer's output impedance, 2 MHz at 0.8 Vpp past the precharge, and the 20 MHz gain | 3 | 60 s | 175 s |
 | ifamp_noise | none | .noise of the OTA in its feedback network | not run by signoff | | |
-| ifamp_loop | ifamp_pm, cmfb_pm | differential and common-mode loop gain of ota and ifamp_fb | 3 | 1 s | 2 s |
-| ifamp_startup | ifamp_startup, ifamp_startup_vcc_last, ifamp_startup_mismatch | 1 us ramp of vdd_if with vcc up, and a run with vcc ramped last | 13 | 7 s | 80 s |
+| ifamp_loop | ifamp_pm, cmfb_pm | differential and common-mode loop gain of ota and ifamp_fb | 3 | 1 s | 3 s |
+| ifamp_startup | ifamp_startup, ifamp_startup_vcc_last, ifamp_startup_mismatch | 1 us ramp of vdd_if with vcc up, and a run with vcc ramped last | 13 | 8 s | 94 s |
 | ifamp_vccramp | ifamp_vccramp | vcc ramped over 1 ms with vdd_if up, vcc_ok raised at 95% | 3 | 2 s | 7 s |
-| ifamp_settle | ifamp_settle | 20 ms idle after power-up, then 2 MHz gain | 3 | 5 s | 16 s |
-| ifamp_recovery | ifamp_recovery_gain, ifamp_recovery_cm | a 0.15 V echo a side for 10 us at the mixer output and a 5% vcc step, with a 2 MHz pilot | 3 | 55 s | 157 s |
-| ifamp_servo | ifamp_servo_overshoot, ifamp_servo_settle | a 100 pA leakage step out of each gate after the servo has settled, against a run without it | 3 | 11 s | 32 s |
-| ifamp_tone | tone_gain | 1 MHz tester tone through the closed test switch | 3 | 11 s | 32 s |
-| detector | detector | LO port at 0.1 and 0.2 V peak a side through a tank tuned to gnd, mixer attached, det through the closed test switch to the 1 Mohm and 20 pF meter | 3 | 128 s | 350 s |
+| ifamp_settle | ifamp_settle | 20 ms idle after power-up, then 2 MHz gain | 3 | 6 s | 16 s |
+| ifamp_recovery | ifamp_recovery_gain, ifamp_recovery_cm | a 0.15 V echo a side for 10 us at the mixer output and a 5% vcc step, with a 2 MHz pilot | 3 | 51 s | 142 s |
+| ifamp_servo | ifamp_servo_overshoot, ifamp_servo_settle | a 100 pA leakage step out of each gate after the servo has settled, against a run without it | 3 | 12 s | 33 s |
+| ifamp_tone | tone_gain | 1 MHz tester tone through the closed test switch | 3 | 10 s | 29 s |
+| detector | detector | LO port at 0.1 and 0.2 V peak a side through a tank tuned to gnd, mixer attached, det through the closed test switch to the 1 Mohm and 20 pF meter | 3 | 137 s | 375 s |
 
 Two faults are planted in copies of the project by the [[fault]] entries: the OTA's Miller capacitors drawn at a tenth of their area (`tests/faults/miller_cap_tenth.patch`, caught by ifamp_pm) and an off-by-one in the layout script's pair placement (`tests/faults/row_half_off_by_one.patch`, caught by LVS). The model, agreement, logic, reset and flow benches, the test port and the faults of the model and the logic are not built yet and stand in `signoff/pending`.
 
