@@ -473,4 +473,4 @@ Detector and bias
 Before the repairs
 ------------------
 
-The review of the first landing found the mixer-output gain at 4.8 dB at slow process, 1.71 V and 85 C (V6). Runs at these crossings during the rework found three more rows failing while the locked corners passed: the CMFB phase margin at 34.7 degrees at slow_bcs_cold and the LNA gain at 8.8 dB at slow_hot_low on the first landing, and HD3 at -51.9 dBc at fast_hot_low and -58.5 dBc at slow_hot_low once the new bias was in. With the new bias the mixer-output gain was 8.24 dB at slow_bcs_hot before the LNA's bias was mended. The causes and repairs are in the design failures, and the cases in the design review (V6, D4, D5, D8).
+The review of the first landing found the mixer-output gain at 4.8 dB at slow process, 1.71 V and 85 C (V6). Runs at these crossings during the rework found two more rows failing while the locked corners passed: the CMFB phase margin at 34.7 degrees at slow_bcs_cold on the first landing (where the LNA's gain was also down to 8.8 dB at slow_hot_low), and HD3 at -51.9 dBc at fast_hot_low and -58.5 dBc at slow_hot_low once the new bias was in. With the new bias the mixer-output gain was 8.24 dB at slow_bcs_hot before the LNA's bias was mended. The causes and repairs are in the design failures, and the cases in the design review (V6, D4, D5, D8).

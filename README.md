@@ -57,7 +57,7 @@ The project's own rows:
 | ifamp_servo_settle: gate servo settling after the same step | at most 10 ms | 0.40 | 1.14 | 0.16 | met |
 | tone_gain: tester tone to the IF output | -3 to 3 dB | -0.10 | -0.08 | -0.10 | met |
 
-Every row above also holds at the eight crossings of process, supply, temperature and passives that `make crossed` runs. The mixer-output gain spans 8.2 to 19.1 dB over them, lowest with slow transistors, bcs passives and 85 C. The crossings, the command that ran them and their figures are in `doc/corners.rst`. The IF amplifier's input noise, its pseudo-resistance and a few other plan targets are not met, and stand with their figures in `signoff/pending`.
+Every row that the benches of `make crossed` print also holds at the eight crossings of process, supply, temperature and passives that it runs. The mismatch samples, ifamp_vccramp and ifamp_settle are not run there. The mixer-output gain spans 8.2 to 19.1 dB over them, lowest with slow transistors, bcs passives and 85 C. The crossings, the command that ran them and their figures are in `doc/corners.rst`. The IF amplifier's input noise, its pseudo-resistance and a few other plan targets are not met, and stand with their figures in `signoff/pending`.
 
 The drawn LO core (tripler above, LO amplifier below), from `make picture`:
 
