@@ -248,6 +248,37 @@ via 6.5 $tail_y 5 7
 vbar m7 6.5 $tail_y -34 2.0
 pin tail_bot m7 6.5 -33.5
 
+# bias pin on the replica's bus, linked to the mirror's base bus on M4
+proc bias_pin {x0 x1} {
+    global near
+    hbar m3 [expr {$x0 - 2.0}] [expr {$x0 + 0.45}] $near
+    hbar m3 [expr {$x0 - 2.0}] [expr {$x1 + 0.45}] -$near
+    vbar m4 [expr {$x0 - 1.6}] -$near $near 0.6
+    via [expr {$x0 - 1.6}] $near 3 4
+    via [expr {$x0 - 1.6}] -$near 3 4
+    pin bias m3 [expr {$x0 - 1.6}] $near
+}
+
+# replica resistor XR4 beside the replica at x0, mirror resistor XR5 below the mirror at x1,
+# both down to the ground line at y = bottom
+proc replica_mirror {cell x0 x1 bottom} {
+    global size
+    set replica [dict get $size $cell.replica]
+    set rx [expr {$x0 - 9.0}]
+    rppd XR4 $rx 0 $replica
+    hbar m3 $rx $x0 0 0.8
+    via $x0 0 2 3
+    vbar m3 $rx 0 [head $replica] 0.8
+    via $rx [head $replica] 2 3 0.3
+    vbar m1 $rx [expr {-[head $replica]}] $bottom 0.6
+    set mirror [dict get $size $cell.mirror]
+    rppd XR5 $x1 -16 $mirror
+    via $x1 0 2 4
+    vbar m4 $x1 0 [expr {-16 + [head $mirror]}] 0.6
+    via $x1 [expr {-16 + [head $mirror]}] 2 4 0.3
+    vbar m1 $x1 [expr {-16 - [head $mirror]}] $bottom 0.6
+}
+
 # Bias: replica XQ3, mirror XQ4, regulator diodes XQ6A-D and shunt regulator XQ5 in one
 # row from x0, with the level shift XR6 and the feed XR7 above it and the replica and
 # mirror resistors beside and below it.
@@ -262,12 +293,7 @@ proc tripler_bias {x0} {
     set boundary [expr {$x(5) + $pitch / 2.0}]
 
     # bias, pair_bias, regulator and shift buses with their M4 links
-    hbar m3 [expr {$x0 - 2.0}] [expr {$x0 + 0.45}] $near
-    hbar m3 [expr {$x0 - 2.0}] [expr {$x(1) + 0.45}] -$near
-    vbar m4 [expr {$x0 - 1.6}] -$near $near 0.6
-    via [expr {$x0 - 1.6}] $near 3 4
-    via [expr {$x0 - 1.6}] -$near 3 4
-    pin bias m3 [expr {$x0 - 1.6}] $near
+    bias_pin $x0 $x(1)
     set middle [expr {($x(3) + $x(4)) / 2.0}]
     foreach y [list $near -$near] {
         hbar m3 [expr {$x(2) - 0.45}] [expr {$x(5) + 0.45}] $y
@@ -288,20 +314,7 @@ proc tripler_bias {x0} {
     via $shift_x -$near 3 4
 
     # replica resistor beside the row, mirror resistor below it
-    set replica [dict get $size tripler.replica]
-    set rx [expr {$x0 - 9.0}]
-    rppd XR4 $rx 0 $replica
-    hbar m3 $rx $x0 0 0.8
-    via $x0 0 2 3
-    vbar m3 $rx 0 [head $replica] 0.8
-    via $rx [head $replica] 2 3 0.3
-    vbar m1 $rx [expr {-[head $replica]}] -32.5 0.6
-    set mirror [dict get $size tripler.mirror]
-    rppd XR5 $x(1) -16 $mirror
-    via $x(1) 0 2 4
-    vbar m4 $x(1) 0 [expr {-16 + [head $mirror]}] 0.6
-    via $x(1) [expr {-16 + [head $mirror]}] 2 4 0.3
-    vbar m1 $x(1) [expr {-16 - [head $mirror]}] -32.5 0.6
+    replica_mirror tripler $x0 $x(1) -32.5
 
     # regulator emitter to the ring
     set ring_right [expr {$x(6) + 4.2}]
@@ -372,12 +385,7 @@ proc lo_amp_bias {x0} {
     }
 
     # bias and shift buses with their M4 links
-    hbar m3 [expr {$x0 - 2.0}] [expr {$x0 + 0.45}] $near
-    hbar m3 [expr {$x0 - 2.0}] [expr {$x(1) + 0.45}] -$near
-    vbar m4 [expr {$x0 - 1.6}] -$near $near 0.6
-    via [expr {$x0 - 1.6}] $near 3 4
-    via [expr {$x0 - 1.6}] -$near 3 4
-    pin bias m3 [expr {$x0 - 1.6}] $near
+    bias_pin $x0 $x(1)
     set shift_x [expr {$x(2) + 1.6}]
     hbar m3 [expr {$x(1) - 0.45}] [expr {$shift_x + 0.45}] $far
     hbar m3 [expr {$x(2) - 0.45}] [expr {$shift_x + 0.45}] -$near
@@ -407,20 +415,7 @@ proc lo_amp_bias {x0} {
     via $x(2) [expr {20 + [head $feed]}] 2 3 0.3
 
     # replica resistor beside the row, mirror resistor below it, regulator emitter to the ring
-    set replica [dict get $size lo_amp.replica]
-    set rx [expr {$x0 - 9.0}]
-    rppd XR4 $rx 0 $replica
-    hbar m3 $rx $x0 0 0.8
-    via $x0 0 2 3
-    vbar m3 $rx 0 [head $replica] 0.8
-    via $rx [head $replica] 2 3 0.3
-    vbar m1 $rx [expr {-[head $replica]}] -26.5 0.6
-    set mirror [dict get $size lo_amp.mirror]
-    rppd XR5 $x(1) -16 $mirror
-    via $x(1) 0 2 4
-    vbar m4 $x(1) 0 [expr {-16 + [head $mirror]}] 0.6
-    via $x(1) [expr {-16 + [head $mirror]}] 2 4 0.3
-    vbar m1 $x(1) [expr {-16 - [head $mirror]}] -26.5 0.6
+    replica_mirror lo_amp $x0 $x(1) -26.5
     set ring_right [expr {$x(2) + 4.2}]
     hbar m2 $x(2) $ring_right 0 0.6
     via $ring_right 0 1 2 0.4
