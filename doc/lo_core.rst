@@ -132,7 +132,7 @@ Verification
 
 ``signoff/lo_core.toml`` is a configuration of kind analog that lists tripler and lo_amp, repeats the corners of the channel's specification and holds the hrr2 row on the lochain bench. The lochain bench's mixer, detector and bias are not drawn and are given as plain subcircuits made from their schematics (``build/subckt``, by ``make netlists``). ``signoff/sustrio.toml`` gives both cells their layout, so that every bench of the channel simulates their extracted netlists (capacitance only).
 
-``signoff run signoff/lo_core.toml`` (run of 2026-12-21) ends in SIGNOFF PASS:
+``signoff run signoff/lo_core.toml`` (run of 2026-12-21, on the design as committed with this document) ends in SIGNOFF PASS:
 
 .. list-table::
    :header-rows: 1
@@ -142,18 +142,21 @@ Verification
      - time
    * - drc, the kit's KLayout decks on one thread each
      - no violation in either cell
-     - 4 s
+     - 6 s
    * - lvs
-     - tripler 27 devices and 9 ports, lo_amp 23 devices and 7 ports match
+     - both cells match their schematics
      - under 1 s
    * - pex
-     - 157.4 fF (tripler) and 115.0 fF (lo_amp) of wiring
+     - 157.7 fF (tripler) and 114.6 fF (lo_amp) of wiring
      - under 1 s
    * - spec, hrr2 at least 25 dB
-     - 42.53 (tt), 42.03 (slow_cold), 41.76 (fast_hot) dB
-     - 11 s
+     - 40.1 (tt), 39.8 (slow_cold), 40.2 (fast_hot) dB
+     - 8 s
+   * - faults, the planted off-by-one in the pair placement
+     - caught by lvs
+     - 2 s
 
-The lochain bench on the extracted cells through ``signoff sim signoff/sustrio.toml lochain`` (runs of 2026-12-21):
+The lochain bench on the extracted cells in ``signoff run signoff/sustrio.toml`` (run of 2026-12-21):
 
 .. list-table::
    :header-rows: 1
@@ -165,30 +168,30 @@ The lochain bench on the extracted cells through ``signoff sim signoff/sustrio.t
      - lo3_p (V peak)
      - largest Vce (V)
    * - tt
-     - 42.53
-     - 46.39
-     - 0.202
-     - 0.149
-     - 1.271
+     - 40.14
+     - 45.53
+     - 0.186
+     - 0.144
+     - 1.251
    * - slow_cold
-     - 42.03
-     - 44.84
+     - 39.79
+     - 44.08
      - 0.169
-     - 0.127
-     - 1.232
+     - 0.128
+     - 1.184
    * - fast_hot
-     - 41.76
-     - 40.95
-     - 0.180
-     - 0.135
-     - 1.343
+     - 40.18
+     - 40.48
+     - 0.162
+     - 0.125
+     - 1.346
    * - tt, 20 mismatch samples
-     - 41.36 worst
-     - 45.00 worst
-     - 0.176 to 0.215
+     - 39.04 worst
+     - 44.37 worst
+     - 0.146 to 0.212
      -
-     - 1.305 worst
+     - 1.383 worst
 
-At the crossings (1.89 V and -20 C at tt and at fast_hot, 1.71 V and 85 C at tt, slow_cold at 85 C) hrr2 stays between 40.8 and 42.7 dB and no line off the 20 GHz harmonics reaches 1 mV at lo_p. lo_p spans 0.105 V (slow, 1.71 V, 85 C) to 0.260 V (tt, 1.89 V, -20 C) there, which follows the bias currents of the present bias block.
+The figures at the eight crossings of process, supply and temperature are in the crossed-corner runs (``doc/corners.rst``). hrr2 stays between 38.6 and 40.2 dB there, and lo_p spans 0.123 V (slow, 1.71 V, 85 C) to 0.212 V (fast transistors, wcs passives, 1.89 V, -20 C).
 
 Magic extracts no inductance and, here, no wire resistance, so the leads from the pins to the coils and the straps of the pairs carry capacitance only in simulation.
