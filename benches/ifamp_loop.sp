@@ -86,6 +86,9 @@ let tdph = 180 / pi * cph(td)
 let tcdb = db(tc)
 let tcph = 180 / pi * cph(tc)
 
+* loop gains for the datasheet's plot, in the run folder
+wrdata loop_gain.txt tddb tdph tcdb tcph
+
 meas ac ugf_d when tddb=0 fall=1
 meas ac ph_d find tdph when tddb=0 fall=1
 meas ac t2m_db find tddb at=2e6
