@@ -31,7 +31,8 @@ def count_route_drc(text):
 
 
 def count_lyrdb(text):
-    """Items of a KLayout report database, by category."""
+    """Findings of a KLayout report database by category, each item counted once for every
+    instance of its cell."""
     try:
         root = ElementTree.fromstring(text)
     except ElementTree.ParseError as error:
@@ -41,9 +42,10 @@ def count_lyrdb(text):
     counts = {}
     for item in root.find("items").findall("item"):
         category = (item.findtext("category") or "").strip().strip("'")
-        if not category:
-            raise FlowError("KLayout report item without a category")
-        counts[category] = counts.get(category, 0) + 1
+        multiplicity = (item.findtext("multiplicity") or "1").strip()
+        if not category or not multiplicity.isdigit():
+            raise FlowError("KLayout report item without a category or a count")
+        counts[category] = counts.get(category, 0) + int(multiplicity)
     return counts
 
 

@@ -2,6 +2,7 @@
 """Reset test of the serial test port in Icarus: compiles the port with its testbench, runs it and
 prints the count of outputs left unknown under reset."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -9,7 +10,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "rtl" / "test_port.sv", ROOT / "benches" / "test_port_reset.sv"]
+BENCH = ROOT / "benches" / "test_port_reset.sv"
 COUNTS = ("checks", "setup_errors", "wrong_outputs", "unknown_outputs")
 DONE = "reset test done"
 
@@ -56,11 +57,14 @@ def run(command, log, cwd):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--rtl", type=Path, default=ROOT / "rtl" / "test_port.sv")
+    arguments = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "reset").resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        run(["iverilog", "-g2012", "-Wall", "-o", "reset.vvp"] + [str(path) for path in SOURCES],
+        run(["iverilog", "-g2012", "-Wall", "-o", "reset.vvp", str(arguments.rtl.resolve()), str(BENCH)],
             folder / "iverilog.log", folder)
         counts = parse_log(run(["vvp", "-n", "reset.vvp"], folder / "vvp.log", folder))
     except (ResetTestError, OSError) as error:
