@@ -9,7 +9,7 @@ LAYOUT := build/layout/tripler.gds build/layout/lo_amp.gds
 LOADS := build/subckt/mixer.spice build/subckt/detector.spice build/subckt/bias.spice
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout picture channel sim crossed test signoff clean
+.PHONY: all netlists layout picture channel sim crossed test signoff clean rtl
 
 all: netlists
 
@@ -56,6 +56,15 @@ CROSSED_BENCHES := channel lochain bias_startup bias_loops lna mixer ifamp ifamp
 crossed: netlists layout
 	signoff sim crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 --out build/crossed $(if $(JOBS),-j $(JOBS))
 
+# the test port must read cleanly in every tool that takes it
+RTL := rtl/test_port.sv
+
+rtl:
+	@mkdir -p build/rtl
+	verilator --lint-only -Wall $(RTL)
+	iverilog -g2012 -Wall -o build/rtl/test_port.vvp $(RTL)
+	yosys -q -l build/rtl/yosys.log -p 'read_slang $(RTL); hierarchy -check -top test_port; synth -top test_port; check -assert'
+
 build/.pydeps:
 	@mkdir -p build
 	python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest numpy
@@ -64,7 +73,7 @@ build/.pydeps:
 test: build/.pydeps
 	python3 -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout rtl
 	signoff run $(CONFIG)
 
 clean:
