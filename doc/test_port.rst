@@ -1,0 +1,163 @@
+Serial test port
+================
+
+The test port, ``rtl/test_port.sv``, is an 8-bit shift register clocked by the rising edge of sclk while sen is low, followed by a control register that is loaded on the rising edge of sen. It runs from vdd_if. The shift register keeps the word written last between transfers, so it is also the read-back of the control register, and the two test controls are the only flip-flops loaded by sen. They are loaded already decoded, so that a write never glitches a test switch. rst_n clears both registers asynchronously. The logic is ten flip-flops and a few gates.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - sclk
+     - input
+     - shift clock, rising edge, at most 10 MHz
+   * - sdi
+     - input
+     - serial data, sampled on the rising edge of sclk while sen is low
+   * - sen
+     - input
+     - low for a transfer, its rising edge loads the control register
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - sdo
+     - output
+     - bit 7 of the shift register
+   * - det_en
+     - output
+     - detector to atest
+   * - tone_en
+     - output
+     - tester tone to the IF amplifier input
+
+Register
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - bits
+     - name
+     - reset
+     - function
+   * - 7:4
+     - key
+     - 0000
+     - 1010 enables bits 1:0
+   * - 3:2
+     - spare
+     - 00
+     - read back only
+   * - 1
+     - tone_en
+     - 0
+     - tester tone to the IF amplifier input
+   * - 0
+     - det_en
+     - 0
+     - detector to atest
+
+A word without the key 1010 in bits 7:4 leaves both test controls low, whatever bits 1:0 hold, and is still read back as written.
+
+Transfer
+--------
+
+A word is sent most significant bit first. With sclk low and sen high at rest, a transfer runs as follows:
+
+1. sen falls at least half a sclk period (50 ns) before the first rising edge of sclk.
+2. For each of the eight bits, bit 7 first, sdi is set while sclk is low and the port samples it on the rising edge of sclk.
+3. sen rises with sclk low, at least half a period after the eighth rising edge. The control register then takes the new word, and det_en and tone_en follow within one period.
+4. After tone_en is asserted, the tester waits 0.1 ms, because the step on the tone node settles through the IF amplifier.
+
+sdo shows bit 7 of the shift register at all times. From the end of one transfer until the first rising edge of the next it holds bit 7 of the word written last, and each rising edge of sclk moves the next lower bit onto it. The tester therefore reads sdo just before each rising edge, at the same edges at which the port samples sdi, and receives the previous word bit 7 first. After a reset sdo reads 0. A transfer of more than eight bits keeps the last eight.
+
+Timing
+------
+
+The constraints of the flow (``flow/test_port.sdc``) describe the tester's edges:
+
+.. list-table::
+   :header-rows: 1
+
+   * - signal
+     - timing
+   * - sclk
+     - period at least 100 ns
+   * - sdi, sen
+     - change within 5 ns of a falling edge of sclk
+   * - rst_n
+     - changes 20 to 30 ns after a rising edge of sclk, with no transfer running
+   * - sdo
+     - read at the next rising edge of sclk, 10 ns of tester setup, no hold time
+   * - det_en, tone_en
+     - settled within 100 ns of the rising edge of sen, not sampled
+
+sen is both the clock of the control register and the shift enable of the shift register. It is declared as a clock of twice the sclk period with its edges on falling edges of sclk. Its own edges then time the enable path to the next rising edge of sclk in both directions, and the input delay on the port covers the 5 ns of tester skew. A 5 ns uncertainty from sclk to sen covers the same skew where sen is the clock.
+
+Reset
+-----
+
+Every flip-flop has an asynchronous clear, so the outputs are known as soon as rst_n is low, whatever sclk, sen and sdi do. In simulation the clear acts on the falling edge of rst_n, so a testbench must drive rst_n from unknown or high to low. One that holds it low from time zero without an event leaves the registers unknown until the first clock edge.
+
+Verification
+------------
+
+``make rtl`` lints the port in Verilator (``-Wall``) and compiles it in Icarus (``-g2012``) and in Yosys through read_slang.
+
+The reset bench (``benches/test_port_reset.sv``, run by ``scripts/reset_test.py``) starts with every input unknown and no initial value in the design. It checks the three outputs for unknown values and for their reset value at 26 points: after reset at power-up, after a reset in the middle of a shift with sclk high, while sclk and sen toggle under reset with sdi high and then unknown, with sclk and sen unknown, on the same time step as a rising edge of sclk and of sen, and after a 1 ns reset pulse. Before each case it writes 1010_0011 and requires all three outputs high, so that the reset has something to clear. It prints unknown_outputs (0 to 3) and wrong_outputs, and the script exits non-zero when the compilation or the run fails or a count is missing.
+
+The flow (``scripts/flow.py``) takes the port through the kit's stock OpenROAD flow with ``flow/config.mk``, in a working folder under the sign-off run folder (``build/flow`` when run by hand). It repairs at the slow and fast corners of the kit's Liberty (1.08 V and 125 C, 1.32 V and -40 C), which lie outside the range of vdd_if and temperature on both sides. After routing it counts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - source
+   * - route_violations
+     - the detailed router's DRC report
+   * - antenna_violations
+     - check_antennas on the final database, nets in violation
+   * - drc_violations
+     - the platform's KLayout deck (sg13g2_minimal) on the final GDS, density rules off
+   * - violations
+     - the sum of the three above
+   * - density_violations
+     - the same deck with its density rules, less the run without them
+   * - setup_slack_ns, hold_slack_ns
+     - worst of the slow and fast corners, each timed alone in OpenROAD with a 5% derate (set_timing_derate -early 0.95 -late 1.05), on the extracted parasitics
+   * - electrical_violations
+     - slew, load and fanout violations at both corners
+
+The timing run also fails when check_setup reports an unconstrained endpoint, a missing clock or a loop. The figures of ``signoff sim signoff/sustrio.toml flow --samples 0 -j 2`` (36 s of wall time) are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast
+     - worst
+   * - setup slack
+     - 14.99 ns
+     - 15.00 ns
+     - 14.99 ns
+   * - hold slack
+     - 0.43 ns
+     - 0.18 ns
+     - 0.18 ns
+   * - violations
+     -
+     -
+     - 0
+   * - density findings
+     -
+     -
+     - 13
+
+The worst setup path is the release of rst_n against the rising edge of sen, and the worst hold path is a bit of the shift register into its neighbour.
+
+The 13 density findings are the global and windowed density rules of Activ, GatPoly and Metal1 to Metal5, judged over the 120 um square of the block alone after the flow's metal fill. They are not counted as violations, because density is met by the fill of the whole chip, which this block does not run. The flow's ``make lvs`` fails as installed and is not used, so the routed block has no LVS. The planted fault ``tests/faults/key_wrong_bits.patch`` compares the key with bits 3:0 in place of bits 7:4.
