@@ -116,7 +116,10 @@ def read(path):
 
 def flow(folder):
     flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-    make = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
+
+    # make runs from the work folder with -f rather than -C, so that files the stock steps keep in their
+    # working directory, such as the final step's test_port.totCap, stay out of the flow's install.
+    make = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
             f"WORK_HOME={folder}", f"PROJECT_ROOT={ROOT}", "NUM_CORES=2"]
     stages = folder / STAGES
     reports = folder / REPORTS
