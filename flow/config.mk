@@ -26,6 +26,14 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(PROJECT_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 
-# fill without decap cells
+# fill
+# The rows are filled with decap cells before global routing, because the kit's fill finds no
+# room between the rails and plain filler cells leave Activ and Metal1 below the density minimum.
+# The stock filler step after routing then finds no gap.
+export PRE_GLOBAL_ROUTE_TCL = $(PROJECT_ROOT)/flow/decap_fill.tcl
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
-export USE_FILL = 1
+
+# The stock metal fill covers the core only. metal_fill.tcl fills the whole die in its place,
+# because the kit's 4 um squares of Metal3 and Metal4 do not fit between the straps of the power ring.
+export USE_FILL = 0
+export POST_DENSITY_FILL_TCL = $(PROJECT_ROOT)/flow/metal_fill.tcl
