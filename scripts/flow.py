@@ -89,6 +89,14 @@ def parse_timing(text):
     return slack["max"], slack["min"], electrical
 
 
+def split_density(plain, density):
+    """DRC findings and density findings, from the runs without and with the density rules."""
+    for category, count in plain.items():
+        if density.get(category) != count:
+            raise FlowError(f"{category}: {count} findings without the density rules, {density.get(category, 0)} with them")
+    return sum(plain.values()), sum(density.values()) - sum(plain.values())
+
+
 def worst_corner(slacks):
     """Smallest slack and the corner that has it."""
     if not slacks:
@@ -114,6 +122,31 @@ def read(path):
     return path.read_text(errors="replace")
 
 
+def fill(source, folder):
+    """The kit's fill on a copy of the final GDS."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    filler = kit / "libs.tech" / "klayout" / "tech" / "scripts" / "filler.py"
+    if not filler.is_file():
+        raise FlowError(f"missing {filler}")
+    frame = ["klayout", "-b", "-r", str(ROOT / "flow" / "seal_frame.py")]
+    framed, filled, result = folder / "fill_framed.gds", folder / "fill_framed_filled.gds", folder / "filled.gds"
+
+    # The kit's scripts fill only the holes of EdgeSeal, so the copy gets an EdgeSeal frame around
+    # the die while it is filled. filler.py finds its macros through PDK, which may name another kit.
+    run(frame + ["-rd", "action=draw", "-rd", f"in_gds={source}", "-rd", f"out_gds={framed}"], folder / "fill_frame.log")
+    run(["klayout", "-b", "-r", str(filler), "-rd", f"output_file={filled}", str(framed)], folder / "fill.log",
+        env=dict(os.environ, PDK_ROOT=str(kit.parent), PDK=kit.name))
+    read_gds(filled)
+    run(frame + ["-rd", "action=erase", "-rd", f"in_gds={filled}", "-rd", f"out_gds={result}"], folder / "fill_unframe.log")
+    return read_gds(result)
+
+
+def read_gds(path):
+    if not path.is_file() or path.stat().st_size == 0:
+        raise FlowError(f"missing {path}")
+    return path
+
+
 def flow(folder):
     flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 
@@ -130,26 +163,25 @@ def flow(folder):
     for name in ("6_final.odb", "6_final.gds", "6_final.spef"):
         read(stages / name)
 
-    # router, antenna and KLayout DRC
+    # router and antenna
     route = count_route_drc(read(reports / "5_route_drc.rpt"))
     antenna = count_antenna(run(["openroad", "-no_init", "-no_splash", "-exit", str(ROOT / "flow" / "antenna.tcl")],
                                 folder / "antenna.log", env=dict(os.environ, ODB=str(stages / "6_final.odb"))))
+
+    # KLayout DRC of the filled GDS
+    filled = fill(stages / "6_final.gds", folder)
     deck = flow_home / "platforms" / "ihp-sg13g2" / "drc" / "sg13g2_minimal.lydrc"
     drc = {}
     for density in ("false", "true"):
         report = folder / f"drc_density_{density}.lyrdb"
-        run(["klayout", "-b", "-zz", "-rd", f"in_gds={stages / '6_final.gds'}", "-rd", f"report_file={report}",
+        run(["klayout", "-b", "-zz", "-rd", f"in_gds={filled}", "-rd", f"report_file={report}",
              "-rd", f"densityRules={density}", "-rd", "threads=1", "-r", str(deck)], folder / f"drc_density_{density}.log")
         drc[density] = count_lyrdb(read(report))
-    density_only = sum(drc["true"].values()) - sum(drc["false"].values())
-    if density_only < 0:
-        raise FlowError("the DRC run with density rules found less than the one without")
 
     figures["route_violations"] = route
     figures["antenna_violations"] = antenna
-    figures["drc_violations"] = sum(drc["false"].values())
-    figures["density_violations"] = density_only
-    figures["violations"] = route + antenna + figures["drc_violations"]
+    figures["drc_violations"], figures["density_violations"] = split_density(drc["false"], drc["true"])
+    figures["violations"] = route + antenna + figures["drc_violations"] + figures["density_violations"]
 
     # timing, one corner a session
     setup, hold, electrical = {}, {}, 0

@@ -1,12 +1,14 @@
+import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
 import flow  # noqa: E402
 
-CASES = Path(__file__).resolve().parent / "cases"
+CASES = ROOT / "tests" / "cases"
 
 
 # router and KLayout reports
@@ -35,6 +37,22 @@ def test_lyrdb_counts_by_category_and_instance():
 def test_broken_lyrdb_fails(change):
     with pytest.raises(flow.FlowError):
         flow.count_lyrdb(change((CASES / "flow_drc.lyrdb").read_text()))
+
+
+def test_density_findings_apart():
+    plain = flow.count_lyrdb((CASES / "flow_drc.lyrdb").read_text())
+    assert flow.split_density(plain, dict(plain, **{"M3.j/k": 1, "AFil.g/g1": 1})) == (5, 2)
+    assert flow.split_density({}, {}) == (0, 0)
+
+
+@pytest.mark.parametrize("density", [
+    {"M1.b": 4},
+    {"M1.b": 3, "M2.j/k": 1, "M3.j/k": 1},
+    {"M1.b": 4, "M2.j/k": 2},
+])
+def test_runs_that_differ_outside_density_fail(density):
+    with pytest.raises(flow.FlowError):
+        flow.split_density({"M1.b": 4, "M2.j/k": 1}, density)
 
 
 def test_antenna_counts():
@@ -88,3 +106,59 @@ def test_worst_corner_in_both_orders():
     assert flow.worst_corner({"slow": -0.02, "fast": 0.18}) == (-0.02, "slow")
     with pytest.raises(flow.FlowError):
         flow.worst_corner({})
+
+
+# seal frame for the kit's fill
+
+LAYOUT = """
+import pya
+layout = pya.Layout()
+top = layout.create_cell("block")
+top.shapes(layout.layer(8, 0)).insert(pya.Box(0, 0, 10000, 8000))
+if seal == "yes":
+    top.shapes(layout.layer(39, 0)).insert(pya.Box(0, 0, 1000, 1000))
+layout.write(out_gds)
+"""
+
+AREAS = """
+import pya
+layout = pya.Layout()
+layout.read(in_gds)
+top = layout.top_cell()
+for layer in (8, 39):
+    index = layout.find_layer(layer, 0)
+    area = 0 if index is None else pya.Region(top.begin_shapes_rec(index)).area()
+    print(f"{layer} {area * layout.dbu ** 2:.2f}")
+"""
+
+
+def klayout(script, **variables):
+    command = ["klayout", "-b", "-r", str(script)]
+    for name, value in variables.items():
+        command += ["-rd", f"{name}={value}"]
+    return subprocess.run(command, capture_output=True, text=True)
+
+
+def areas(folder, gds):
+    (folder / "areas.py").write_text(AREAS)
+    result = klayout(folder / "areas.py", in_gds=gds)
+    assert result.returncode == 0, result.stderr
+    return dict(line.split() for line in result.stdout.splitlines())
+
+
+def test_seal_frame_drawn_and_erased(tmp_path):
+    (tmp_path / "layout.py").write_text(LAYOUT)
+    assert klayout(tmp_path / "layout.py", seal="no", out_gds=tmp_path / "block.gds").returncode == 0
+    frame = ROOT / "flow" / "seal_frame.py"
+    assert klayout(frame, action="draw", in_gds=tmp_path / "block.gds", out_gds=tmp_path / "framed.gds").returncode == 0
+    assert areas(tmp_path, tmp_path / "framed.gds") == {"8": "80.00", "39": "88.00"}
+    assert klayout(frame, action="erase", in_gds=tmp_path / "framed.gds", out_gds=tmp_path / "erased.gds").returncode == 0
+    assert areas(tmp_path, tmp_path / "erased.gds") == {"8": "80.00", "39": "0.00"}
+
+
+def test_seal_frame_refuses_a_sealed_layout(tmp_path):
+    (tmp_path / "layout.py").write_text(LAYOUT)
+    assert klayout(tmp_path / "layout.py", seal="yes", out_gds=tmp_path / "sealed.gds").returncode == 0
+    frame = ROOT / "flow" / "seal_frame.py"
+    assert klayout(frame, action="draw", in_gds=tmp_path / "sealed.gds", out_gds=tmp_path / "framed.gds").returncode != 0
+    assert klayout(frame, action="frame", in_gds=tmp_path / "sealed.gds", out_gds=tmp_path / "framed.gds").returncode != 0
