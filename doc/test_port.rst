@@ -110,7 +110,15 @@ Verification
 
 The reset bench (``benches/test_port_reset.sv``, run by ``scripts/reset_test.py``) starts with every input unknown and no initial value in the design. It checks the three outputs for unknown values and for their reset value at 26 points: after reset at power-up, after a reset in the middle of a shift with sclk high, while sclk and sen toggle under reset with sdi high and then unknown, with sclk and sen unknown, on the same time step as a rising edge of sclk and of sen, and after a 1 ns reset pulse. Before each case it writes 1010_0011 and requires all three outputs high, so that the reset has something to clear. It prints unknown_outputs (0 to 3) and wrong_outputs, and the script exits non-zero when the compilation or the run fails or a count is missing.
 
-The flow (``scripts/flow.py``) takes the port through the kit's stock OpenROAD flow with ``flow/config.mk``, in a working folder under the sign-off run folder (``build/flow`` when run by hand). It repairs at the slow and fast corners of the kit's Liberty (1.08 V and 125 C, 1.32 V and -40 C), which lie outside the range of vdd_if and temperature on both sides. After routing it counts:
+The flow (``scripts/flow.py``) takes the port through the kit's stock OpenROAD flow with ``flow/config.mk``, in a working folder under the sign-off run folder (``build/flow`` when run by hand). It runs make from that folder, so that no step writes into the flow's install. The flow repairs at the slow and fast corners of the kit's Liberty (1.08 V and 125 C, 1.32 V and -40 C), which lie outside the range of vdd_if and temperature on both sides.
+
+The block is 120 um square with an 80 um core, which its cells fill to 15%. It meets the kit's density rules on its own, with fill in three steps:
+
+1. Before global routing, ``flow/decap_fill.tcl`` fills the rows with decap cells (sg13g2_decap_8 and sg13g2_decap_4, with sg13g2_fill_2 and sg13g2_fill_1 in the narrower gaps).
+2. OpenROAD's metal fill, with the platform's rules (``fill.json``), covers the whole die instead of the core (``flow/metal_fill.tcl``).
+3. The kit's fill script (``libs.tech/klayout/tech/scripts/filler.py``) fills Activ, GatPoly and all metals of a copy of the final GDS. It fills only inside the holes of the EdgeSeal layer, so ``flow/seal_frame.py`` draws an EdgeSeal frame around the die of the copy before the fill and erases it after.
+
+After routing and fill the script counts:
 
 .. list-table::
    :header-rows: 1
@@ -122,17 +130,17 @@ The flow (``scripts/flow.py``) takes the port through the kit's stock OpenROAD f
    * - antenna_violations
      - check_antennas on the final database, nets in violation
    * - drc_violations
-     - the platform's KLayout deck (sg13g2_minimal) on the final GDS, density rules off
-   * - violations
-     - the sum of the three above
+     - the platform's KLayout deck (sg13g2_minimal) on the filled GDS, density rules off
    * - density_violations
      - the same deck with its density rules, less the run without them
+   * - violations
+     - the sum of the four above
    * - setup_slack_ns, hold_slack_ns
      - worst of the slow and fast corners, each timed alone in OpenROAD with a 5% derate (set_timing_derate -early 0.95 -late 1.05), on the extracted parasitics
    * - electrical_violations
      - slew, load and fanout violations at both corners
 
-The timing run also fails when check_setup reports an unconstrained endpoint, a missing clock or a loop. The figures of ``signoff sim signoff/sustrio.toml flow --samples 0 -j 2`` (36 s of wall time) are:
+The script fails when the two DRC runs differ in a rule other than a density rule. The timing run also fails when check_setup reports an unconstrained endpoint, a missing clock or a loop. The parasitics are extracted before the kit's fill. The figures of ``signoff sim signoff/sustrio.toml flow --samples 0 -j 2 --out build/scratch/flow`` (66 s of wall time) are:
 
 .. list-table::
    :header-rows: 1
@@ -156,8 +164,67 @@ The timing run also fails when check_setup reports an unconstrained endpoint, a 
    * - density findings
      -
      -
-     - 13
+     - 0
 
 The worst setup path is the release of rst_n against the rising edge of sen, and the worst hold path is a bit of the shift register into its neighbour.
 
-The 13 density findings are the global and windowed density rules of Activ, GatPoly and Metal1 to Metal5, judged over the 120 um square of the block alone after the flow's metal fill. They are not counted as violations, because density is met by the fill of the whole chip, which this block does not run. The flow's ``make lvs`` fails as installed and is not used, so the routed block has no LVS. The planted fault ``tests/faults/key_wrong_bits.patch`` compares the key with bits 3:0 in place of bits 7:4.
+The densities of the filled GDS of that run, over the whole block, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - density
+     - rule
+   * - Activ
+     - 39.7%
+     - 35 to 55% (AFil.g/g1)
+   * - GatPoly
+     - 28.5%
+     - at least 15% (GFil.g)
+   * - Metal1
+     - 38.8%
+     - 35 to 60% (M1.j/k)
+   * - Metal2
+     - 36.4%
+     - 35 to 60% (M2.j/k)
+   * - Metal3
+     - 37.4%
+     - 35 to 60% (M3.j/k)
+   * - Metal4
+     - 38.9%
+     - 35 to 60% (M4.j/k)
+   * - Metal5
+     - 41.0%
+     - 35 to 60% (M5.j/k)
+   * - TopMetal1
+     - 39.3%
+     - 25 to 70% (TM1.c/d)
+   * - TopMetal2
+     - 36.9%
+     - 25 to 70% (TM2.c/d)
+
+Less fill leaves density findings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - fill
+     - density findings
+     - below the minimum
+   * - filler cells, OpenROAD's metal fill over the core, no kit fill
+     - 13
+     - Activ, GatPoly and Metal1 to Metal5 over the block, and Activ and Metal1 to Metal5 in the 800 um windows
+   * - the same and the kit's fill in an EdgeSeal frame
+     - 4
+     - Activ 32.5%, Metal1 27.1%, Metal3 31.8%, Metal4 34.4%
+   * - the same with a 60 um core
+     - 2
+     - Metal1 34.96%, Metal3 32.9%
+   * - decap cells in the rows of the 80 um core, OpenROAD's metal fill over the core, the kit's fill
+     - 2
+     - Metal3 31.8%, Metal4 34.4%
+
+Without the frame the kit's fill adds nothing. Between the rails of the rows it finds no room, so filler cells leave Activ and Metal1 short, while decap cells hold about 38% Activ and 43% Metal1. In the margin, the straps of the power ring leave strips narrower than the kit's 4 um squares of Metal3 to Metal5, which OpenROAD's 2 um wide fill shapes still fill. A core of 40 um leaves the stock power grid no room for its straps (PDN-0185).
+
+The flow's ``make lvs`` fails as installed and is not used, so the routed block has no LVS. The planted fault ``tests/faults/key_wrong_bits.patch`` compares the key with bits 3:0 in place of bits 7:4.
