@@ -130,7 +130,7 @@ After routing and fill the script counts:
    * - antenna_violations
      - check_antennas on the final database, nets in violation
    * - drc_violations
-     - the platform's KLayout deck (sg13g2_minimal) on the filled GDS, density rules off
+     - the platform's full KLayout deck (sg13g2_maximal, which includes the fill rules) on the filled GDS, density rules off
    * - density_violations
      - the same deck with its density rules, less the run without them
    * - violations
@@ -140,7 +140,7 @@ After routing and fill the script counts:
    * - electrical_violations
      - slew, load and fanout violations at both corners
 
-The script fails when the two DRC runs differ in a rule other than a density rule. The timing run also fails when check_setup reports an unconstrained endpoint, a missing clock or a loop. The parasitics are extracted before the kit's fill. The figures of ``signoff sim signoff/sustrio.toml flow --samples 0 -j 2 --out build/scratch/flow`` (66 s of wall time) are:
+The script fails when the two DRC runs differ in a rule other than a density rule. The timing run also fails when check_setup reports an unconstrained endpoint, a missing clock or a loop. The parasitics are extracted before the kit's fill. The figures of ``signoff sim signoff/sustrio.toml flow --samples 0 -j 2 --out build/scratch/flow`` (104 s of wall time, 2026-12-21) are:
 
 .. list-table::
    :header-rows: 1

@@ -170,7 +170,7 @@ def flow(folder):
 
     # KLayout DRC of the filled GDS
     filled = fill(stages / "6_final.gds", folder)
-    deck = flow_home / "platforms" / "ihp-sg13g2" / "drc" / "sg13g2_minimal.lydrc"
+    deck = flow_home / "platforms" / "ihp-sg13g2" / "drc" / "sg13g2_maximal.lydrc"
     drc = {}
     for density in ("false", "true"):
         report = folder / f"drc_density_{density}.lyrdb"
