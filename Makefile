@@ -9,7 +9,7 @@ LAYOUT := build/layout/tripler.gds build/layout/lo_amp.gds
 LOADS := build/subckt/mixer.spice build/subckt/detector.spice build/subckt/bias.spice
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout picture channel sim crossed test signoff clean rtl
+.PHONY: all netlists layout picture channel sim crossed test signoff datasheet clean rtl
 
 all: netlists
 
@@ -65,13 +65,19 @@ rtl:
 	iverilog -g2012 -Wall -o build/rtl/test_port.vvp $(RTL)
 	yosys -q -l build/rtl/yosys.log -p 'read_slang $(RTL); hierarchy -check -top test_port; synth -top test_port; check -assert'
 
-build/.pydeps:
+build/.pydeps: Makefile
 	@mkdir -p build
-	python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest numpy
+	python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest numpy matplotlib
 	@touch $@
 
 test: build/.pydeps
 	python3 -m pytest -q tests
+
+# curves and the figure table of doc/datasheet.rst, from the last `make signoff`; the OTA noise
+# bench has no row, so it is run here for the noise estimate
+datasheet: build/.pydeps
+	signoff sim $(CONFIG) ifamp_noise --samples 0 --out build/datasheet/noise
+	python3 scripts/datasheet.py --run build/signoff/sustrio --noise-run build/datasheet/noise --doc doc
 
 signoff: netlists layout rtl
 	signoff run $(CONFIG)

@@ -135,7 +135,7 @@ def table_lines(rows, values, spec_dir, benches):
     return lines
 
 
-def figure_table(config, spec_dir, out, run_date):
+def figure_table(config, spec_dir, out, run_date, noise_dir):
     rows, benches = load_rows(config)
     values = load_values(spec_dir / "values.csv")
     locked = [(name, spec) for name, spec in rows.items() if spec["locked"]]
@@ -153,6 +153,11 @@ def figure_table(config, spec_dir, out, run_date):
         "~~~~~~~~~~~~",
         "",
         *table_lines(own, values, spec_dir, benches),
+        "",
+        "Noise estimate",
+        "~~~~~~~~~~~~~~",
+        "",
+        *noise_lines(spec_dir, noise_dir, values),
     ]
     out.write_text("\n".join(lines) + "\n")
 
@@ -220,10 +225,121 @@ def harmonics_plot(spec_dir, out):
     plt.close(figure)
 
 
+def read_csv(path, columns):
+    with open(path, newline="") as handle:
+        records = list(csv.DictReader(handle))
+    if not records:
+        raise DataError(f"{path}: no data")
+    try:
+        return [[float(record[column]) for record in records] for column in columns]
+    except (KeyError, TypeError, ValueError) as error:
+        raise DataError(f"{path}: unreadable column: {error}") from error
+
+
+def conversion_gain_plot(spec_dir, out):
+    figure, (if_axis, rf_axis) = plt.subplots(1, 2, figsize=(8, 3.5))
+    for corner in CORNERS:
+        folder = spec_dir / "model" / corner
+        frequency, gain = read_csv(folder / "channel_gain.csv", ["if_hz", "gain_db"])
+        if_axis.semilogx(frequency, gain, color=COLOURS[corner], label=corner)
+        frequency, gain = read_csv(folder / "conversion_gain_rf.csv", ["rf_hz", "gain_db"])
+        rf_axis.plot([value / 1e9 for value in frequency], gain, color=COLOURS[corner])
+    for axis in (if_axis, rf_axis):
+        axis.axhline(20, color="grey", linewidth=0.5, linestyle="--")
+        axis.set_ylabel("channel gain (dB)")
+        axis.grid(True, linewidth=0.3)
+    if_axis.axvspan(1e5, 2e7, color="grey", alpha=0.1)
+    if_axis.set_xlabel("IF frequency (Hz)")
+    if_axis.set_title("against IF, LO at 60 GHz (model)", fontsize=10)
+    if_axis.legend(fontsize=8)
+    rf_axis.set_xlabel("RF frequency (GHz)")
+    rf_axis.set_title("against RF, 20 MHz IF (model, LNA shape)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
+def compression_plot(spec_dir, out):
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for corner in CORNERS:
+        power, _, gain = read_csv(spec_dir / "model" / corner / "compression.csv",
+                                  ["rf_dbm", "if_out_v_peak", "gain_db"])
+        axis.plot(power, gain, marker="o", markersize=3, color=COLOURS[corner], label=corner)
+    axis.axvline(-27, color="grey", linewidth=0.5, linestyle="--")
+    axis.set_xlabel("input power at rf_in (dBm)")
+    axis.set_ylabel("channel gain at 20 MHz (dB)")
+    axis.set_title("Compression (model)", fontsize=10)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
+# noise estimate
+
+BOLTZMANN = 1.380649e-23
+
+
+def log_figure(log, name):
+    found = re.findall(rf"^{name} = (\S+)$", Path(log).read_text(), re.M)
+    if len(found) != 1:
+        raise DataError(f"{log}: {len(found)} lines of {name}")
+    try:
+        return float(found[0])
+    except ValueError as error:
+        raise DataError(f"{log}: {name} is not a number: {found[0]!r}") from error
+
+
+def channel_noise_figure(lna_nf_db, ota_noise_nv, closed_loop_gain, mixer_gain_db, temp_c, source_ohm=50.0):
+    """Noise figure of the channel, double and single sideband, in dB.
+
+    The OTA's input noise is referred to the mixer output through the capacitive feedback
+    (1 + Cf / Cin) and from there to the available source voltage through the mixer-output
+    gain. The source and the LNA are converted from both sidebands."""
+    if min(ota_noise_nv, closed_loop_gain) <= 0:
+        raise DataError("noise and gain must be positive")
+    lna = 10 ** (lna_nf_db / 10)
+    source = math.sqrt(4 * BOLTZMANN * (temp_c + 273.15) * source_ohm) / 2
+    at_mixer = ota_noise_nv * 1e-9 * (1 + 1 / closed_loop_gain)
+    referred = (at_mixer / 10 ** (mixer_gain_db / 20) / source) ** 2
+    double = lna + referred / 2
+    return 10 * math.log10(double), 10 * math.log10(2 * double)
+
+
+def noise_lines(spec_dir, noise_dir, values):
+    temps = {"tt": 27, "slow_cold": -20, "fast_hot": 85}
+    mixer_gain = {where: value for where, value in values["cg_mixer"]}
+    lines = [
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - corner",
+        "     - LNA NF (dB)",
+        "     - OTA input noise at 1 MHz (nV/rtHz)",
+        "     - mixer-output gain (dB)",
+        "     - channel NF, DSB (dB)",
+        "     - channel NF, SSB (dB)",
+    ]
+    for corner in CORNERS:
+        lna = log_figure(spec_dir / "lna" / corner / "run.log", "nf_db")
+        ota = log_figure(noise_dir / "ifamp_noise" / corner / "run.log", "noise_nv")
+        params = Path(spec_dir / "model" / corner / "model_params.spice").read_text()
+        found = re.findall(r"^\.param if_gain=(\S+)$", params, re.M)
+        if len(found) != 1:
+            raise DataError(f"{corner}: no if_gain in the model's parameters")
+        double, single = channel_noise_figure(lna, ota, float(found[0]), mixer_gain[corner], temps[corner])
+        lines += [f"   * - {corner}", f"     - {lna:.1f}", f"     - {ota:.1f}", f"     - {mixer_gain[corner]:.1f}",
+                  f"     - {double:.1f}", f"     - {single:.1f}"]
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", default="signoff/sustrio.toml")
     parser.add_argument("--run", default="build/signoff/sustrio", help="the folder of a signoff run")
+    parser.add_argument("--noise-run", default="build/datasheet/noise",
+                        help="the folder of a signoff sim of the ifamp_noise bench, which has no row")
     parser.add_argument("--doc", default="doc")
     args = parser.parse_args()
 
@@ -234,9 +350,11 @@ def main():
     run_date = datetime.date.fromtimestamp(report.stat().st_mtime).isoformat()
     doc = Path(args.doc)
 
-    figure_table(args.config, spec_dir, doc / "datasheet_figures.rst", run_date)
+    figure_table(args.config, spec_dir, doc / "datasheet_figures.rst", run_date, Path(args.noise_run) / "spec")
     loop_gain_plot(spec_dir, doc / "ifamp_loop_gain.png")
     harmonics_plot(spec_dir, doc / "lo_harmonics.png")
+    conversion_gain_plot(spec_dir, doc / "conversion_gain.png")
+    compression_plot(spec_dir, doc / "compression.png")
 
 
 if __name__ == "__main__":
