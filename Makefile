@@ -7,11 +7,12 @@ LEAVES := lna tripler lo_amp mixer ota ifamp_fb ifamp detector test_switch bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LAYOUT := build/layout/tripler.gds build/layout/lo_amp.gds
 LOADS := build/subckt/mixer.spice build/subckt/detector.spice build/subckt/bias.spice
+MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout picture channel sim crossed test signoff clean
+.PHONY: all netlists layout model picture channel sim crossed test signoff clean
 
-all: netlists
+all: netlists model
 
 netlists: $(NETLISTS) $(LOADS)
 
@@ -28,6 +29,13 @@ build/xschem/%.spice: xschem/%.sch xschem/coil.sym xschem/ota.sym xschem/ifamp_f
 build/subckt/%.spice: build/xschem/%.spice
 	@mkdir -p build/subckt
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+
+# the Verilog-A channel model, one module a block
+model: $(MODELS)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf -o $@ $<
 
 layout: $(LAYOUT)
 
@@ -64,7 +72,7 @@ build/.pydeps:
 test: build/.pydeps
 	python3 -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout model
 	signoff run $(CONFIG)
 
 clean:

@@ -1,0 +1,459 @@
+#!/usr/bin/env python3
+"""Verilog-A channel model: block runs at the corner, the fits that turn them into model parameters,
+and the model and agreement benches."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCK_DECKS = ROOT / "benches" / "model"
+MODULES = ("lna", "lo_chain", "mixer", "ifamp", "detector", "test_switch")
+
+SOURCE_OHM = 50.0
+RF_HZ = 60.25e9
+LO_HZ = 20e9
+IF_HZ = 250e6
+CHANNEL_IF_HZ = 20e6
+RF_DBM = -40.0
+LO_DBM = 0.0
+
+
+class ModelError(Exception):
+    pass
+
+
+def emf_of_dbm(dbm, resistance=SOURCE_OHM):
+    """Peak EMF of a source that makes dbm available into a matched load."""
+    return 2 * math.sqrt(2 * resistance * 1e-3 * 10 ** (dbm / 10))
+
+
+def dbm_of_emf(emf, resistance=SOURCE_OHM):
+    return 10 * math.log10((emf / 2) ** 2 / (2 * resistance) / 1e-3)
+
+
+# fits
+
+def tanh_fundamental(amplitude, v_sat):
+    """Peak of the fundamental of v_sat * tanh(amplitude * cos(t) / v_sat)."""
+    theta = (np.arange(512) + 0.5) * 2 * math.pi / 512
+    wave = v_sat * np.tanh(amplitude * np.cos(theta) / v_sat)
+    return 2 * float(np.mean(wave * np.cos(theta)))
+
+
+def fit_tanh_saturation(linear, compressed):
+    """v_sat of a tanh whose fundamental is compressed from a linear peak to a compressed peak."""
+    if not (linear > 0 and compressed > 0):
+        raise ModelError(f"compression fit needs positive amplitudes, got {linear:g} and {compressed:g}")
+    ratio = compressed / linear
+    if not ratio < 1:
+        raise ModelError(f"no compression to fit: output {compressed:g} against a linear {linear:g}")
+    if ratio <= 2 / math.pi * 1.0001:
+        raise ModelError(f"compression ratio {ratio:.4f} lies beyond what a tanh can give")
+    low, high = math.log(linear) - 12, math.log(linear) + 12
+    for _ in range(100):
+        middle = (low + high) / 2
+        if tanh_fundamental(linear, math.exp(middle)) / linear < ratio:
+            low = middle
+        else:
+            high = middle
+    return math.exp((low + high) / 2)
+
+
+def tanh_input_1db(gain, v_sat):
+    """Input peak at which the fundamental of v_sat * tanh(gain * x / v_sat) falls 1 dB below gain * x."""
+    target = 10 ** (-1 / 20)
+    low, high = 1e-6 * v_sat / gain, 100 * v_sat / gain
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if tanh_fundamental(gain * middle, v_sat) / (gain * middle) > target:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def fit_switching_voltage(ratio, amplitude_high, amplitude_low):
+    """v_lo of tanh(v / v_lo) whose fundamental grows by ratio from amplitude_low to amplitude_high."""
+    if not (amplitude_high > amplitude_low > 0):
+        raise ModelError("switching fit needs a high and a low LO amplitude, in that order")
+    def growth(v_lo):
+        return tanh_fundamental(amplitude_high / v_lo, 1.0) / tanh_fundamental(amplitude_low / v_lo, 1.0)
+    limit = amplitude_high / amplitude_low
+    if not (1.0 < ratio < limit):
+        raise ModelError(f"conversion gain grows by {ratio:.4f} over an LO step of {limit:.3f}, "
+                         "outside what a tanh switching function can give")
+    low, high = math.log(amplitude_low) - 12, math.log(amplitude_high) + 12
+    for _ in range(100):
+        middle = (low + high) / 2
+        if growth(math.exp(middle)) < ratio:
+            low = middle
+        else:
+            high = middle
+    return math.exp((low + high) / 2)
+
+
+def fit_two_poles(frequency, magnitude, f_stop):
+    """Two real poles of |H| / |H(0)|, least squares in dB up to f_stop."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    chosen = frequency <= f_stop
+    if chosen.sum() < 4:
+        raise ModelError("too few points for the pole fit")
+    target = 20 * np.log10(magnitude[chosen])
+    grid = np.logspace(math.log10(frequency[chosen][0]), math.log10(1e3 * f_stop), 400)
+    best = (math.inf, None, None)
+    for index, first in enumerate(grid):
+        second = grid[index:]
+        model = (-10 * np.log10(1 + (frequency[chosen] / first) ** 2)[:, None]
+                 - 10 * np.log10(1 + (frequency[chosen][:, None] / second[None, :]) ** 2))
+        error = np.sum((model - target[:, None]) ** 2, axis=0)
+        pick = int(np.argmin(error))
+        if error[pick] < best[0]:
+            best = (float(error[pick]), float(first), float(second[pick]))
+    return best[1], best[2]
+
+
+def corner_from_low(frequency, magnitude, mid):
+    """Lower -3 dB frequency of a band-pass magnitude, interpolated in log frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    level = mid / math.sqrt(2)
+    above = np.nonzero(magnitude >= level)[0]
+    if above.size == 0 or above[0] == 0:
+        raise ModelError("the lower corner lies outside the swept band")
+    index = above[0]
+    f0, f1 = math.log(frequency[index - 1]), math.log(frequency[index])
+    m0, m1 = magnitude[index - 1], magnitude[index]
+    return math.exp(f0 + (level - m0) / (m1 - m0) * (f1 - f0))
+
+
+def phasor(figures, harmonic, node, where=""):
+    """Complex peak phasor P of a line re cos(wt) + im sin(wt), so that the line is Re(P exp(jwt))."""
+    re_part, im_part = need(figures, f"h{harmonic}_re_{node}", f"h{harmonic}_im_{node}", where=where)
+    return complex(re_part, -im_part)
+
+
+def chebyshev_levels(lines_p, lines_n, drive):
+    """Signed levels of T1 to T3 at each side. Each line keeps its magnitude. The p side takes the sign of
+    its projection on the k-th power of the drive's phase, and the n side the sign of its own projection
+    on the p side's line, so that differential and common-mode lines keep their senses."""
+    if abs(drive) == 0:
+        raise ModelError("no drive at the lo chain input")
+    unit = drive / abs(drive)
+    levels_p, levels_n = {}, {}
+    for harmonic in (1, 2, 3):
+        line_p, line_n = lines_p[harmonic], lines_n[harmonic]
+        sign_p = 1.0 if (line_p * unit.conjugate() ** harmonic).real >= 0 else -1.0
+        sign_n = sign_p if (line_n * line_p.conjugate()).real >= 0 else -sign_p
+        levels_p[harmonic] = sign_p * abs(line_p)
+        levels_n[harmonic] = sign_n * abs(line_n)
+    return levels_p, levels_n
+
+
+# ngspice
+
+class Figures(dict):
+    """Last value of each name, and every value in order for names printed more than once."""
+
+    def __init__(self):
+        super().__init__()
+        self.all = {}
+
+    def series(self, name):
+        if name not in self.all:
+            raise ModelError(f"no series {name}")
+        return np.array(self.all[name])
+
+
+def figures_of(text):
+    """'name = number' lines of an ngspice log, which must all parse."""
+    figures = Figures()
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise ModelError(f"unparsed figure line: {line.strip()}")
+        if not math.isfinite(value):
+            raise ModelError(f"figure {match[1]} is {value}")
+        figures[match[1]] = value
+        figures.all.setdefault(match[1], []).append(value)
+    return figures
+
+
+class Corner:
+    def __init__(self, environ=os.environ):
+        missing = [key for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
+                                   "SIGNOFF_VDD_IF", "SIGNOFF_TEMP") if not environ.get(key)]
+        if missing:
+            raise ModelError("not run by signoff: " + ", ".join(missing) + " unset")
+        self.dir = Path(environ["SIGNOFF_DIR"])
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise ModelError(f"{path} is missing")
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.vdd_if = float(environ["SIGNOFF_VDD_IF"])
+        self.temp = float(environ["SIGNOFF_TEMP"])
+        self.name = environ.get("SIGNOFF_CORNER", "")
+        self.pdk_root = Path(environ.get("PDK_ROOT", "/opt/pdk"))
+        self.cpu_seconds = 0.0
+
+    def spiceinit(self, folder, osdi=()):
+        kit = self.pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+        lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+        lines += [f"osdi '{kit / name}'" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+        lines += [f"osdi '{path}'" for path in osdi]
+        (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def run(self, deck, name, params=None, kit=True, osdi=(), extra=""):
+        """Run a deck of benches/model (or a text) in its own folder and return its figures.
+        params become .param lines, and also fill {{name}} in the control section."""
+        folder = self.dir / name
+        folder.mkdir(parents=True, exist_ok=True)
+        text = deck.read_text() if isinstance(deck, Path) else deck
+        for key, value in (params or {}).items():
+            text = text.replace("{{" + key + "}}", f"{value:.10g}")
+        left = re.search(r"\{\{(\w+)\}\}", text)
+        if left:
+            raise ModelError(f"{name}: no value for {left[1]}")
+        title, body = text.split("\n", 1)
+        body = re.sub(r"(?im)^(\s*\.include\s+)(spice/\S+)", lambda m: m[1] + str(ROOT / m[2]), body)
+        lines = [title]
+        if kit:
+            lines += [f".include {self.header}", f".include {self.netlist}"]
+        lines += [f".param {key}={value:.10g}" for key, value in (params or {}).items()]
+        lines += [extra, body]
+        (folder / "run.sp").write_text("\n".join(lines))
+        self.spiceinit(folder, osdi)
+        started = time.process_time()
+        begun = os.times()
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+        ended = os.times()
+        self.cpu_seconds += (ended.children_user - begun.children_user) + (ended.children_system - begun.children_system)
+        log = result.stdout + result.stderr
+        (folder / "run.log").write_text(log)
+        if result.returncode != 0:
+            raise ModelError(f"{name}: ngspice exit {result.returncode}, see {folder / 'run.log'}")
+        for line in log.splitlines():
+            if re.search(r"(?i)\berror\b|timestep too small|singular matrix|no convergence", line) \
+                    and "errors" not in line.lower():
+                raise ModelError(f"{name}: {line.strip()}")
+        return figures_of(result.stdout)
+
+
+def need(figures, *names, where=""):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ModelError(f"{where}: no figure " + ", ".join(missing))
+    return [figures[name] for name in names]
+
+
+# block runs
+
+def lochain_block(corner):
+    emf = emf_of_dbm(LO_DBM)
+    figures = corner.run(BLOCK_DECKS / "lochain.sp", "block_lochain", {"lo_emf": emf})
+    where = "lo chain block run"
+    lines_p = {k: phasor(figures, k, "lo_p", where) for k in (1, 2, 3)}
+    lines_n = {k: phasor(figures, k, "lo_n", where) for k in (1, 2, 3)}
+    drive_p = phasor(figures, 1, "lo_in_p", where)
+    drive_n = phasor(figures, 1, "lo_in_n", where)
+    drive = (drive_p - drive_n) / 2
+    levels_p, levels_n = chebyshev_levels(lines_p, lines_n, drive)
+    v_in = abs(drive)
+    if not 0 < v_in < emf:
+        raise ModelError(f"{where}: input amplitude {v_in:g} V against an EMF of {emf:g} V")
+    (lo_dc,) = need(figures, "lo_dc_v", where=where)
+    params = {
+        "lo_r_in": SOURCE_OHM * v_in / (emf - v_in),
+        "lo_v_in": v_in,
+        "lo_v_dc": lo_dc,
+    }
+    for harmonic in (1, 2, 3):
+        params[f"lo_h{harmonic}_p"] = levels_p[harmonic]
+        params[f"lo_h{harmonic}_n"] = levels_n[harmonic]
+    phase_n = math.degrees(math.atan2((lines_n[3] / lines_p[3]).imag, (lines_n[3] / lines_p[3]).real))
+    lo = {"amp_p": abs(lines_p[3]), "amp_n": abs(lines_n[3]), "phase_n": phase_n, "dc": lo_dc,
+          "harmonics": {side: {k: abs(lines[k]) for k in (1, 2, 3)}
+                        for side, lines in (("lo_p", lines_p), ("lo_n", lines_n))}}
+    return params, lo
+
+
+def mixer_block(corner, lo):
+    rf_emf = emf_of_dbm(RF_DBM)
+    c_load = 1e-12
+    figures = corner.run(BLOCK_DECKS / "mixer.sp", "block_mixer", {
+        "rf_emf": rf_emf, "rf_scale": 1, "lo_amp_p": lo["amp_p"], "lo_amp_n": lo["amp_n"], "lo_phase_p": 0,
+        "lo_phase_n": lo["phase_n"], "lo_dc": lo["dc"], "lo_scale": 1, "c_load": c_load, "rfm_large": 0.2})
+    where = "mixer block run"
+    small_if, small_rf, half_if, half_rf, large_if, large_rf, large_scale, drop = need(
+        figures, "small_if_v", "small_rfm_v", "half_if_v", "half_rfm_v", "large_if_v", "large_rfm_v",
+        "large_scale", "load_drop_v", where=where)
+    z_re, z_im, z_low = need(figures, "mixer_zout_re", "mixer_zout_im", "mixer_zout_low_re", where=where)
+
+    # lna: gain over emf / 2 in the transient, compression from the large drive
+    lna_gain = small_rf / (rf_emf / 2)
+    lna_linear = lna_gain * rf_emf * large_scale / 2
+    lna_v_sat = saturation_or_linear(lna_linear, large_rf, "lna")
+    lna_z = complex(*need(figures, "lna_zout_re", "lna_zout_im", where=where))
+
+    # mixer: output pole, switching from the two lo levels, gain scaled to the open-circuit output
+    omega = 2 * math.pi * IF_HZ
+    r_out = z_low / 2
+    admittance = 2 / complex(z_re, z_im)
+    c_out = admittance.imag / omega - c_load
+    if r_out <= 0 or c_out <= 0:
+        raise ModelError(f"{where}: output resistance {r_out:g} ohm and capacitance {c_out:g} F")
+    load_loss = abs(1 + 1j * omega * r_out * (c_out + c_load))
+    cg_small = small_if / small_rf
+    cg_half = half_if / half_rf
+    lo_high = lo["amp_p"] + lo["amp_n"]
+    v_lo = fit_switching_voltage(cg_small / cg_half, lo_high, lo_high / 2)
+    gain = 2 * cg_small * load_loss / tanh_fundamental(lo_high / v_lo, 1.0)
+    cg_large = large_if / large_rf
+    mixer_v_sat = saturation_or_linear(large_rf, large_rf * cg_large / cg_small, "mixer")
+    params = {
+        "lna_r_in": SOURCE_OHM, "lna_gain": lna_gain, "lna_v_sat": lna_v_sat, "lna_r_out": lna_z.real,
+        "mix_gain": gain, "mix_v_lo": v_lo, "mix_v_sat": mixer_v_sat, "mix_v_drop": drop,
+        "mix_r_out": r_out, "mix_c_out": c_out,
+    }
+    lna_curve = (figures.series("lna_ac_f"), figures.series("lna_ac_re") + 1j * figures.series("lna_ac_im"))
+    return params, {"cg_small": cg_small, "lna_curve": lna_curve, "r_out": r_out, "drop": drop}
+
+
+def saturation_or_linear(linear, compressed, block):
+    """tanh saturation from one compressed point. Where the drive shows no compression the tanh is
+    left linear over the range, at 100 times the drive."""
+    if compressed >= linear * 10 ** (-0.01 / 20):
+        print(f"note: {block} shows no compression at {linear:.4g} V, its tanh is left linear")
+        return 100 * linear
+    return fit_tanh_saturation(linear, compressed)
+
+
+def ifamp_block(corner, mixer):
+    load = 10e3
+    figures = corner.run(BLOCK_DECKS / "ifamp.sp", "block_ifamp", {
+        "mix_r": mixer["r_out"], "mix_drop": mixer["drop"], "source_dc": corner.vdd - mixer["drop"]})
+    where = "if amplifier block run"
+    frequency = figures.series("ac_f")
+    response = figures.series("ac_re") + 1j * figures.series("ac_im")
+    if frequency.size != response.size or frequency.size < 20:
+        raise ModelError(f"{where}: garbled ac listing")
+    magnitude = np.abs(response)
+    middle = int(np.argmin(np.abs(np.log(frequency / 1e6))))
+    gain = magnitude[middle]
+    sign = 1.0 if response[middle].real >= 0 else -1.0
+    f_low = corner_from_low(frequency, magnitude, gain)
+    upper = frequency >= 1e6
+    f_pole1, f_pole2 = fit_two_poles(frequency[upper], magnitude[upper] / gain, 300e6)
+    c_in, c_tone, tone_gain, z_out, cm, gain20 = need(
+        figures, "c_in_f", "c_tone_f", "tone_gain", "zout_re", "out_cm_v", "gain20", where=where)
+    if z_out <= 0 or z_out >= 2 * load:
+        raise ModelError(f"{where}: output impedance {z_out:g} ohm")
+    r_out = 1 / (1 / z_out - 1 / load) / 2
+
+    # compression at the level nearest 1 dB, among those that show some
+    best = None
+    for level in (1, 2, 3):
+        drive, out = need(figures, f"drive{level}_in_v", f"drive{level}_out_v", where=where)
+        linear = gain20 * drive
+        loss = -20 * math.log10(out / linear)
+        if loss >= 0.05 and (best is None or abs(loss - 1) < abs(best[0] - 1)):
+            best = (loss, linear, out)
+    if best is None:
+        v_sat = saturation_or_linear(linear, out, "if amplifier")
+    else:
+        v_sat = fit_tanh_saturation(best[1], best[2])
+    params = {
+        "if_c_in": c_in, "if_c_tone": c_tone, "if_gain": sign * gain, "if_tone_gain": tone_gain,
+        "if_f_low": f_low, "if_f_pole1": f_pole1, "if_f_pole2": f_pole2, "if_v_sat": v_sat,
+        "if_v_cm": cm, "if_r_out": r_out,
+    }
+    return params, {"frequency": frequency, "response": response}
+
+
+def detector_block(corner, lo):
+    level = (lo["amp_p"] + lo["amp_n"]) / 2
+    figures = corner.run(BLOCK_DECKS / "detector.sp", "block_detector", {"lo_level": level, "lo_dc": lo["dc"]})
+    low, high, tau, r_out = need(figures, "det_low_v", "det_high_v", "det_tau_s", "det_r_out",
+                                 where="detector block run")
+    slope = (high - low) / (level / 2)
+    if tau <= 0 or r_out <= 0:
+        raise ModelError(f"detector block run: time constant {tau:g} s, output resistance {r_out:g} ohm")
+    return {"det_offset": high - slope * level, "det_slope": slope, "det_tau": tau, "det_r_out": r_out}, high
+
+
+def switch_block(corner, name, level):
+    figures = corner.run(BLOCK_DECKS / "test_switch.sp", f"block_{name}_switch",
+                         {"level": level, "vdd_if": corner.vdd_if, "en_step": corner.vdd_if / 120})
+    r_on, r_pull, en_low, en_high = need(figures, "r_on", "r_pull", "en_low_v", "en_high_v",
+                                         where=f"{name} switch block run")
+    if r_on <= 0 or r_pull <= 0 or not en_high > en_low:
+        raise ModelError(f"{name} switch block run: r_on {r_on:g}, r_pull {r_pull:g}, en {en_low:g} to {en_high:g}")
+    return {f"{name}_sw_r_on": r_on, f"{name}_sw_r_pull": r_pull,
+            f"{name}_sw_v_width": (en_high - en_low) / (2 * math.atanh(0.8))}
+
+
+def fit_model(corner):
+    params, lo = lochain_block(corner)
+    mixer_params, mixer = mixer_block(corner, lo)
+    params.update(mixer_params)
+    ifamp_params, ifamp = ifamp_block(corner, mixer)
+    params.update(ifamp_params)
+    detector_params, det_level = detector_block(corner, lo)
+    params.update(detector_params)
+    params.update(switch_block(corner, "det", det_level))
+    params.update(switch_block(corner, "tone", 0.0))
+    return params, {"lo": lo, "mixer": mixer, "ifamp": ifamp}
+
+
+def write_params(corner, params):
+    lines = [f"* channel model parameters at {corner.name or 'this corner'}, written by scripts/model.py params"]
+    lines += [f".param {name}={value:.8g}" for name, value in params.items()]
+    path = corner.dir / "model_params.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# commands
+
+def command_params(corner):
+    params, _ = fit_model(corner)
+    write_params(corner, params)
+    for name, value in params.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("command", choices=("params", "model", "agreement"))
+    args = parser.parse_args(argv)
+    try:
+        corner = Corner()
+        if args.command == "params":
+            command_params(corner)
+        elif args.command == "model":
+            command_model(corner)
+        else:
+            command_agreement(corner)
+        print(f"block and model runs took {corner.cpu_seconds:.1f} CPU-seconds")
+    except (ModelError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
