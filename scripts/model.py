@@ -67,17 +67,21 @@ def fit_tanh_saturation(linear, compressed):
     return math.exp((low + high) / 2)
 
 
-def tanh_input_1db(gain, v_sat):
-    """Input peak at which the fundamental of v_sat * tanh(gain * x / v_sat) falls 1 dB below gain * x."""
-    target = 10 ** (-1 / 20)
-    low, high = 1e-6 * v_sat / gain, 100 * v_sat / gain
-    for _ in range(100):
-        middle = math.sqrt(low * high)
-        if tanh_fundamental(gain * middle, v_sat) / (gain * middle) > target:
-            low = middle
-        else:
-            high = middle
-    return math.sqrt(low * high)
+def nearest_1db(points):
+    """The (linear, compressed) pair whose compression lies nearest 1 dB, among those that show at
+    least 0.05 dB; the largest drive where none does."""
+    if not points:
+        raise ModelError("no compression points")
+    best = None
+    for linear, compressed in points:
+        if not (linear > 0 and compressed > 0):
+            raise ModelError(f"compression point {linear:g}, {compressed:g} is not positive")
+        loss = -20 * math.log10(compressed / linear)
+        if loss >= 0.05 and (best is None or abs(loss - 1) < abs(best[0] - 1)):
+            best = (loss, linear, compressed)
+    if best is None:
+        return max(points)
+    return best[1], best[2]
 
 
 def fit_switching_voltage(ratio, amplitude_high, amplitude_low):
@@ -229,7 +233,7 @@ class Corner:
         if left:
             raise ModelError(f"{name}: no value for {left[1]}")
         title, body = text.split("\n", 1)
-        body = re.sub(r"(?im)^(\s*\.include\s+)(spice/\S+)", lambda m: m[1] + str(ROOT / m[2]), body)
+        body = re.sub(r"(?im)^(\s*\.include\s+)((?:spice|model)/\S+)", lambda m: m[1] + str(ROOT / m[2]), body)
         lines = [title]
         if kit:
             lines += [f".include {self.header}", f".include {self.netlist}"]
@@ -364,18 +368,12 @@ def ifamp_block(corner, mixer):
         raise ModelError(f"{where}: output impedance {z_out:g} ohm")
     r_out = 1 / (1 / z_out - 1 / load) / 2
 
-    # compression at the level nearest 1 dB, among those that show some
-    best = None
+    points = []
     for level in (1, 2, 3):
         drive, out = need(figures, f"drive{level}_in_v", f"drive{level}_out_v", where=where)
-        linear = gain20 * drive
-        loss = -20 * math.log10(out / linear)
-        if loss >= 0.05 and (best is None or abs(loss - 1) < abs(best[0] - 1)):
-            best = (loss, linear, out)
-    if best is None:
-        v_sat = saturation_or_linear(linear, out, "if amplifier")
-    else:
-        v_sat = fit_tanh_saturation(best[1], best[2])
+        points.append((gain20 * drive, out))
+    linear, out = nearest_1db(points)
+    v_sat = saturation_or_linear(linear, out, "if amplifier")
     params = {
         "if_c_in": c_in, "if_c_tone": c_tone, "if_gain": sign * gain, "if_tone_gain": tone_gain,
         "if_f_low": f_low, "if_f_pole1": f_pole1, "if_f_pole2": f_pole2, "if_v_sat": v_sat,
@@ -427,6 +425,57 @@ def write_params(corner, params):
     return path
 
 
+# model runs
+
+def model_osdi():
+    paths = [ROOT / "build" / "model" / f"{module}.osdi" for module in MODULES]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise ModelError("model not compiled (make model): " + ", ".join(missing))
+    return paths
+
+
+def model_channel(corner, params, name, rf_hz, if_hz, cycles, emfs):
+    """The model channel at each RF EMF: IF peaks at the output and at the mixer output."""
+    start = 2e-9 if if_hz * 2e-9 < 1 else 0
+    start = math.ceil(start * if_hz) / if_hz
+    stop = start + cycles / if_hz
+    values = dict(params, vdd=corner.vdd, vdd_if=corner.vdd_if, rf_emf=emfs[0], rf_hz=rf_hz,
+                  lo_emf=emf_of_dbm(LO_DBM), if_hz=if_hz, start=start, stop=stop)
+    deck = (BLOCK_DECKS / "channel_model.sp").read_text().replace(
+        "{{emf_list}}", " ".join(f"{emf:.6g}" for emf in emfs))
+    figures = corner.run(deck, name, values, kit=False, osdi=model_osdi())
+    outputs = figures.series("if_v")
+    mixer = figures.series("mixer_v")
+    driven = figures.series("emf")
+    if outputs.size != len(emfs) or mixer.size != len(emfs) or driven.size != len(emfs):
+        raise ModelError(f"{name}: {outputs.size} results for {len(emfs)} drives")
+    return outputs, mixer
+
+
+def compression_point(powers, gains):
+    """Input power at which the gain falls 1 dB below the first (small-signal) point."""
+    powers = np.asarray(powers, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if powers.size < 3 or np.any(np.diff(powers) <= 0):
+        raise ModelError("compression needs at least three rising drive levels")
+    loss = gains[0] - gains
+    above = np.nonzero(loss >= 1)[0]
+    if above.size == 0:
+        raise ModelError(f"no 1 dB compression up to {powers[-1]:g} dBm (loss {loss[-1]:.2f} dB)")
+    index = above[0]
+    if index == 0:
+        raise ModelError("the first drive is already compressed")
+    fraction = (1 - loss[index - 1]) / (loss[index] - loss[index - 1])
+    return powers[index - 1] + fraction * (powers[index] - powers[index - 1])
+
+
+def write_csv(path, header, rows):
+    lines = [",".join(header)]
+    lines += [",".join(f"{value:.6g}" if isinstance(value, float) else str(value) for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
 # commands
 
 def command_params(corner):
@@ -434,6 +483,82 @@ def command_params(corner):
     write_params(corner, params)
     for name, value in params.items():
         print(f"{name} = {value:.6g}")
+
+
+def command_model(corner):
+    params, blocks = fit_model(corner)
+    write_params(corner, params)
+
+    # gain at 20 MHz and compression: transients of the model channel, one 20 MHz cycle after 50 ns
+    powers = [RF_DBM, -32.0, -29.0, -27.0, -25.0, -23.0, -21.0, -19.0, -17.0, -15.0]
+    emfs = [emf_of_dbm(power) for power in powers]
+    rf_hz = LO_HZ * 3 + CHANNEL_IF_HZ
+    outputs, _ = model_channel(corner, params, "model_channel", rf_hz, CHANNEL_IF_HZ, 1, emfs)
+    gains = [20 * math.log10(out / (emf / 2)) for out, emf in zip(outputs, emfs)]
+    channel_cg = gains[0]
+    ip1db = compression_point(powers, gains)
+    write_csv(corner.dir / "compression.csv", ["rf_dbm", "if_out_v_peak", "gain_db"],
+              [(power, float(out), gain) for power, out, gain in zip(powers, outputs, gains)])
+
+    # gain over the if band: the 20 MHz transient figure moved along the if amplifier model's .ac,
+    # since the mixer and lna are flat over 100 kHz to 20 MHz
+    figures = corner.run(BLOCK_DECKS / "ifamp_model_ac.sp", "model_ifamp_ac", params, kit=False,
+                         osdi=model_osdi())
+    frequency = figures.series("ac_f")
+    response = figures.series("ac_gain")
+    if frequency.size != response.size or frequency.size < 10:
+        raise ModelError("if amplifier model ac: garbled listing")
+    at_if = float(np.interp(math.log(CHANNEL_IF_HZ), np.log(frequency), response))
+    band = 20 * np.log10(response / at_if) + channel_cg
+    inside = (frequency >= 100e3 * 0.999) & (frequency <= CHANNEL_IF_HZ * 1.001)
+    write_csv(corner.dir / "channel_gain.csv", ["if_hz", "gain_db"],
+              [(float(f), float(g)) for f, g in zip(frequency, band)])
+    at_100k = float(np.interp(math.log(100e3), np.log(frequency), band))
+
+    # conversion gain against rf frequency with the lo retuned: the lna's own shape
+    rf_frequency, lna = blocks["mixer"]["lna_curve"]
+    lna_db = 20 * np.log10(np.abs(lna))
+    lna_at_rf = float(np.interp(rf_hz, rf_frequency, lna_db))
+    write_csv(corner.dir / "conversion_gain_rf.csv", ["rf_hz", "gain_db"],
+              [(float(f), float(g - lna_at_rf + channel_cg)) for f, g in zip(rf_frequency, lna_db)])
+
+    lo = blocks["lo"]
+    write_csv(corner.dir / "lo_harmonics.csv", ["side", "harmonic", "frequency_hz", "level_v", "level_dbc"],
+              [(side, k, k * LO_HZ, level, 20 * math.log10(level / lo["harmonics"][side][3]))
+               for side in ("lo_p", "lo_n") for k, level in lo["harmonics"][side].items()])
+
+    print(f"channel_cg_db = {channel_cg:.4f}")
+    print(f"ip1db_dbm = {ip1db:.3f}")
+    print(f"channel_100k_db = {at_100k:.4f}")
+    print(f"channel_band_min_db = {float(band[inside].min()):.4f}")
+
+
+def command_agreement(corner):
+    params, _ = fit_model(corner)
+    write_params(corner, params)
+
+    # model: mixer output at a 250 MHz if, eight cycles after 2 ns as in the channel bench
+    emf = emf_of_dbm(RF_DBM)
+    _, mixer = model_channel(corner, params, "model_channel", RF_HZ, IF_HZ, 2, [emf])
+    model_cg = 20 * math.log10(mixer[0] / (emf / 2))
+
+    # transistors: the channel bench and its measurement, every cell from the netlist
+    folder = corner.dir / "channel"
+    corner.run(ROOT / "benches" / "channel.sp", "channel")
+    (folder / "cells.spice").write_text(corner.netlist.read_text())
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "scripts" / "measure.py"), "channel", "--dir", str(folder),
+         "--rf-hz", f"{RF_HZ:g}", "--if-hz", f"{IF_HZ:g}", "--window", "2e-9", "10e-9", "--source", "rf_src",
+         "--outputs", "xdut.ifm_p", "xdut.ifm_n", "--supply", "vvcc", "vcc", "--supply", "vvdd_if", "vdd_if"],
+        cwd=ROOT, capture_output=True, text=True)
+    (folder / "measure.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ModelError(f"measure.py failed on the channel run: {result.stderr.strip()}")
+    (transistor_cg,) = need(figures_of(result.stdout), "cg_mixer_db", where="channel measurement")
+
+    print(f"model_cg_db = {model_cg:.4f}")
+    print(f"transistor_cg_db = {transistor_cg:.4f}")
+    print(f"error_db = {abs(model_cg - transistor_cg):.4f}")
 
 
 def main(argv=None):
