@@ -30,7 +30,7 @@ TONE_SETTLE = 100e-6
 # a tenth of the 40 mV detector step that the tester reads at atest
 ATEST_TOLERANCE = 4e-3
 TONE_TOLERANCE_DB = 0.5
-TONE_OFF_RATIO = 0.1
+TONE_OFF_SHARE = 0.1
 CHECKS_PER_STEP = 5
 
 
@@ -293,7 +293,7 @@ def command_sequence(serial):
     command("enter test mode, detector to atest", KEY_WORD | DETECTOR, (1, 0), 0x00)
     command("tone on", KEY_WORD | DETECTOR | TONE, (1, 1), KEY_WORD | DETECTOR, tone=True)
     command("tone off", KEY_WORD | DETECTOR, (1, 0), KEY_WORD | DETECTOR | TONE)
-    command("wrong key with the key pattern in bits 3:0", 0x5A, (0, 0), KEY_WORD | DETECTOR)
+    command("wrong key, 1010 in the low nibble", 0x5A, (0, 0), KEY_WORD | DETECTOR)
     command("wrong key, bit 4 set", 0xB3, (0, 0), 0x5A)
     command("both controls on", KEY_WORD | DETECTOR | TONE, (1, 1), 0xB3, tone=True)
     # sdo gives the first four bits of the word before, then the cleared register
@@ -317,8 +317,9 @@ def reference_levels(data, vdd_if):
         "tone_off": tone_amplitude(time, output, TONE_HZ, *off),
         "tone_on": tone_amplitude(time, output, TONE_HZ, *on),
     }
-    if not levels["tone_on"] > 0:
-        raise BenchError("forced run: no tone at the if output")
+    if not levels["tone_on"] > 2 * levels["tone_off"]:
+        raise BenchError(f"forced run: tone at the if output {1e3 * levels['tone_on']:.2f} mV peak with tone_en "
+                         f"high and {1e3 * levels['tone_off']:.2f} mV with it low, too close to tell apart")
     return levels
 
 
@@ -348,8 +349,9 @@ def check_steps(data, steps, reference, vdd_if):
             if not amplitude > 0 or abs(20 * math.log10(amplitude / reference["tone_on"])) > TONE_TOLERANCE_DB:
                 failed.append(f"{name}: tone at the if output {1e3 * amplitude:.2f} mV peak, "
                               f"expected {1e3 * reference['tone_on']:.2f} mV")
-        elif amplitude > TONE_OFF_RATIO * reference["tone_on"]:
-            failed.append(f"{name}: tone at the if output {1e3 * amplitude:.2f} mV peak with tone_en low")
+        elif abs(amplitude - reference["tone_off"]) > TONE_OFF_SHARE * (reference["tone_on"] - reference["tone_off"]):
+            failed.append(f"{name}: tone at the if output {1e3 * amplitude:.2f} mV peak with tone_en low, "
+                          f"expected {1e3 * reference['tone_off']:.2f} mV")
     return failed
 
 
@@ -380,8 +382,14 @@ def main():
         return 2
 
     try:
-        # model parameters from block runs at this corner
-        subprocess.run([sys.executable, str(ROOT / "scripts" / "model.py"), "params"], cwd=ROOT, check=True)
+        # model parameters from block runs at this corner; their printed values go to a log so
+        # that they are not taken for this bench's figures
+        with open(folder / "model_params.log", "w") as log:
+            done = subprocess.run([sys.executable, str(ROOT / "scripts" / "model.py"), "params"], cwd=ROOT,
+                                  stdout=log, stderr=subprocess.STDOUT)
+        if done.returncode != 0:
+            tail = (folder / "model_params.log").read_text().splitlines()[-5:]
+            raise BenchError(f"model parameters: exit {done.returncode}; " + "; ".join(tail))
         params = folder / "model_params.spice"
         if not params.is_file():
             raise BenchError(f"{params}: not written by the model's block runs")

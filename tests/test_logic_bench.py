@@ -115,7 +115,7 @@ def fake_run(steps, stop, reference, wrong=None):
         for index, when in enumerate(step["reads"]):
             near = np.abs(time - when) < 10e-9
             sdo[near] = 1.2 * ((step["readback"] >> (7 - index)) & 1)
-    output = gain * reference["tone_on"] * np.sin(2 * np.pi * 1e6 * time)
+    output = (gain * reference["tone_on"] + (1 - gain) * reference["tone_off"]) * np.sin(2 * np.pi * 1e6 * time)
     return {"time": time, "det_en": det_en, "tone_en": tone_en, "atest": atest,
             "if_p": 0.6 + output / 2, "if_n": 0.6 - output / 2, "sdo": sdo}
 
@@ -178,3 +178,27 @@ def test_read_table_refuses_missing_and_garbled_files(tmp_path):
     for case in cases:
         with pytest.raises(logic_bench.BenchError):
             logic_bench.read_table(case)
+
+
+def test_tone_off_is_judged_against_the_forced_run_leakage():
+    steps, stop = logic_bench.command_sequence(logic_bench.Serial(1.2))
+    leaky = dict(REFERENCE, tone_off=0.004)
+    assert logic_bench.check_steps(fake_run(steps, stop, leaky), steps, leaky, 1.2) == []
+    failed = logic_bench.check_steps(fake_run(steps, stop, REFERENCE), steps, leaky, 1.2)
+    off_steps = [step["name"] for step in steps if not step["expect"][1]]
+    assert sorted(line.split(":")[0] for line in failed) == sorted(off_steps)
+
+
+def test_reference_refuses_a_tone_that_the_switch_does_not_gate():
+    time = np.linspace(0, 125e-6, 25001)
+    control = np.where(time < 20e-6, 0.0, 1.2)
+    tone = 0.02 * np.sin(2 * np.pi * 1e6 * time)
+    data = {"time": time, "det_en": control, "tone_en": control, "atest": control / 2,
+            "if_p": 0.6 + tone / 2, "if_n": 0.6 - tone / 2}
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.reference_levels(data, 1.2)
+    data["if_p"] = 0.6 + np.where(time < 20e-6, 0.1, 1) * tone / 2
+    data["if_n"] = 0.6 - np.where(time < 20e-6, 0.1, 1) * tone / 2
+    levels = logic_bench.reference_levels(data, 1.2)
+    assert abs(levels["tone_on"] - 0.02) < 1e-5 and abs(levels["tone_off"] - 0.002) < 1e-5
+    assert abs(levels["atest_on"] - 0.6) < 1e-9 and abs(levels["atest_off"]) < 1e-9
