@@ -25,6 +25,7 @@ TONE_PEAK = 20e-3
 SLOW_SCLK_HZ = 1e6
 FAST_SCLK_HZ = 10e6
 EDGE = 3e-9
+# the tester's wait after tone_en, for the step on the tone node
 TONE_SETTLE = 100e-6
 
 # a tenth of the 40 mV detector step that the tester reads at atest
@@ -46,9 +47,6 @@ class Serial:
     def __init__(self, high):
         self.high = high
         self.lines = {"sclk": [(0.0, 0.0)], "sdi": [(0.0, 0.0)], "sen": [(0.0, high)], "rst_n": [(0.0, high)]}
-
-    def level(self, line):
-        return self.lines[line][-1][1]
 
     def set(self, line, time, value):
         points = self.lines[line]
@@ -270,7 +268,7 @@ def run_ngspice(deck, folder, name, environment):
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
                                 stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text()
-    if result.returncode != 0 or "error" in text.lower().replace("reltol", ""):
+    if result.returncode != 0 or "error" in text.lower():
         lines = [line for line in text.splitlines() if "error" in line.lower()]
         raise BenchError(f"ngspice {name}: exit {result.returncode}; " + "; ".join(lines[:5]))
 
@@ -280,6 +278,9 @@ def run_ngspice(deck, folder, name, environment):
 def command_sequence(serial):
     """Commands of the tester after power-up, each with what must follow it."""
     steps = []
+
+    # d_cosim sets the RTL's inputs before its processes wait on them, so a reset held low from
+    # time 0 makes no edge and leaves the outputs unknown; the tester pulses rst_n after power-up
     time = serial.reset(2e-6, 1e-6) + 2e-6
 
     def command(name, word, expect, readback, frequency=SLOW_SCLK_HZ, settle=10e-6, tone=False, **frame):
