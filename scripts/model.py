@@ -515,7 +515,8 @@ def command_model(corner):
               [(float(f), float(g)) for f, g in zip(frequency, band)])
     at_100k = float(np.interp(math.log(100e3), np.log(frequency), band))
 
-    # conversion gain against rf frequency with the lo retuned: the lna's own shape
+    # conversion gain against rf frequency with the lo retuned: the lna's .ac shape alone, with the lo
+    # chain and mixer taken as flat over the band
     rf_frequency, lna = blocks["mixer"]["lna_curve"]
     lna_db = 20 * np.log10(np.abs(lna))
     lna_at_rf = float(np.interp(rf_hz, rf_frequency, lna_db))

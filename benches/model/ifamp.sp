@@ -1,6 +1,11 @@
 if amplifier block run for the model: closed-loop response, input and tone admittance, output drive
 .option method=gear
 
+* gmin at 1e-15 keeps the first time steps of the transient clear of a NaN in the bias cell's HBT
+* self-heating, which at fast_hot either stops the run or kicks the gate common mode by 20 mV. The
+* operating point is the same as with the default 1e-12.
+.option gmin=1e-15
+
 * 10 Tohm from every node to ground lets the operating point converge at slow_cold, where the
 * pseudo-resistor midpoints are otherwise floating
 .option rshunt=1e13
@@ -56,8 +61,9 @@ op
 let cm = (v(if_p) + v(if_n)) / 2
 echo "out_cm_v = $&cm"
 
-* differential gain and input admittance, 10 points a decade
-ac dec 10 1e3 1e10
+* differential gain and input admittance, 10 points a decade from 1 Hz, so that the lower corner
+* lies well inside the sweep at slow_cold, where the pseudo-resistance is largest
+ac dec 10 1 1e10
 let h = (v(if_p) - v(if_n)) / (v(ifm_p) - v(ifm_n))
 let k = 1
 while k <= length(frequency)
