@@ -7,11 +7,12 @@ LEAVES := lna tripler lo_amp mixer ota ifamp_fb ifamp detector test_switch bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LAYOUT := build/layout/tripler.gds build/layout/lo_amp.gds
 LOADS := build/subckt/mixer.spice build/subckt/detector.spice build/subckt/bias.spice
+MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout picture channel sim crossed test signoff datasheet clean rtl
+.PHONY: all netlists layout model picture channel sim crossed test signoff datasheet clean rtl
 
-all: netlists
+all: netlists model
 
 netlists: $(NETLISTS) $(LOADS)
 
@@ -28,6 +29,13 @@ build/xschem/%.spice: xschem/%.sch xschem/coil.sym xschem/ota.sym xschem/ifamp_f
 build/subckt/%.spice: build/xschem/%.spice
 	@mkdir -p build/subckt
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+
+# the Verilog-A channel model, one module a block
+model: $(MODELS)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf -o $@ $<
 
 layout: $(LAYOUT)
 
@@ -51,7 +59,7 @@ sim: netlists layout
 
 # crossings of process, supply and temperature, outside the locked corners
 CROSSED_CORNERS := slow_cold_high,fast_hot_low,slow_hot_low,typical_cold_high,slow_bcs_cold,slow_bcs_hot,fast_wcs_cold,fast_wcs_hot
-CROSSED_BENCHES := channel lochain bias_startup bias_loops lna mixer ifamp ifamp_loop ifamp_startup ifamp_recovery ifamp_servo ifamp_tone detector
+CROSSED_BENCHES := channel lochain bias_startup bias_loops lna mixer ifamp ifamp_loop ifamp_startup ifamp_recovery ifamp_servo ifamp_tone detector testmode
 
 crossed: netlists layout
 	signoff sim crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 --out build/crossed $(if $(JOBS),-j $(JOBS))
@@ -79,7 +87,7 @@ datasheet: build/.pydeps
 	signoff sim $(CONFIG) ifamp_noise --samples 0 --out build/datasheet/noise
 	python3 scripts/datasheet.py --run build/signoff/sustrio --noise-run build/datasheet/noise --doc doc
 
-signoff: netlists layout rtl
+signoff: netlists layout model rtl
 	signoff run $(CONFIG)
 
 clean:
