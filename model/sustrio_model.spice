@@ -29,7 +29,7 @@ rvcc_ok vcc_ok gnd 1e12
 .model sustrio_detector_fit sustrio_detector offset={det_offset} slope={det_slope} tau={det_tau}
 + r_out={det_r_out}
 .model sustrio_det_switch_fit sustrio_test_switch r_on={det_sw_r_on} r_pull={det_sw_r_pull}
-+ v_width={det_sw_v_width}
++ v_mid={det_sw_v_mid} v_width={det_sw_v_width}
 .model sustrio_tone_switch_fit sustrio_test_switch r_on={tone_sw_r_on} r_pull={tone_sw_r_pull}
-+ v_width={tone_sw_v_width}
++ v_mid={tone_sw_v_mid} v_width={tone_sw_v_width}
 .ends sustrio_model

@@ -6,12 +6,17 @@ module sustrio_test_switch(in, out, en, vdd_if, gnd);
 
   parameter real r_on = 1.0 from (0:inf);
   parameter real r_pull = 1.0 from (0:inf);
+  parameter real v_mid = 0.0;
   parameter real v_width = 1.0 from (0:inf);
 
-  real on;
+  real share, share_off, on;
 
   analog begin
-    on = 0.5 * (1 + tanh((V(en, gnd) - V(vdd_if, gnd) / 2) / v_width));
+    // turn-on of the transmission gate, zero at en = 0: a bare tanh would leave it about 1% on
+    share = tanh((V(en, gnd) - v_mid) / v_width);
+    share_off = tanh(-v_mid / v_width);
+    on = max((share - share_off) / (1 - share_off), 0.0);
+
     I(in, out) <+ V(in, out) * on / r_on;
     I(out, gnd) <+ V(out, gnd) * (1 - on) / r_pull;
   end

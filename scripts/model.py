@@ -400,7 +400,7 @@ def switch_block(corner, name, level):
                                          where=f"{name} switch block run")
     if r_on <= 0 or r_pull <= 0 or not en_high > en_low:
         raise ModelError(f"{name} switch block run: r_on {r_on:g}, r_pull {r_pull:g}, en {en_low:g} to {en_high:g}")
-    return {f"{name}_sw_r_on": r_on, f"{name}_sw_r_pull": r_pull,
+    return {f"{name}_sw_r_on": r_on, f"{name}_sw_r_pull": r_pull, f"{name}_sw_v_mid": (en_high + en_low) / 2,
             f"{name}_sw_v_width": (en_high - en_low) / (2 * math.atanh(0.8))}
 
 
