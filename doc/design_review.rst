@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan, and a second reading of the plan added four cases. The first landing of the channel was then reviewed as a design, and the revised bias that this asked for was reviewed once more. Each finding is kept here with the run that covers it in this project. A run marked "not built yet" belongs to a part that does not exist yet, and its case stands on the pending list.
+The plan was reviewed before any design work by reviewers who had only the specification and the plan, and a second reading of the plan added four cases. The first landing of the channel was then reviewed as a design, and the revised bias that this asked for was reviewed once more. Each finding is kept here with the run that covers it in this project. A fix that falls short of its plan target is named with its figures on the pending list.
 
 Plan review
 -----------
@@ -34,7 +34,7 @@ Plan review
      - serious
      - The stage compression points did not combine to the planned input 1 dB point, which missed the ip1db row at the highest-gain corner.
      - LNA output 1 dB point of at least 300 mV and mixer input 1 dB point of at least 170 mV, combined as 1/V^2.
-     - model bench (not built yet)
+     - model bench (ip1db row, with the LNA's and the mixer's compression taken from their block runs at the same corner) at every corner; the LNA's output 1 dB point falls short of 300 mV at slow_cold and stands on the pending list
    * - R5
      - serious
      - The 50 ohm LO terminations had no DC block, so ground-referenced sources drew 13.5 mA a side and failed the power row.
@@ -54,12 +54,12 @@ Plan review
      - serious
      - Vce of the tripler and cascodes rises with vcc and Vbe, and is highest at 1.89 V and -20 C, a condition no locked corner runs.
      - Design target of 1.38 V at fast_hot, and the crossed corners run before the corners close.
-     - vce_max row at every corner; the crossed-corner run is not made yet
+     - vce_max row at every corner, and the channel bench at the crossings, 1.89 V and -20 C included
    * - R9
      - serious
      - Resistive DC feedback injected enough noise to raise the channel noise figure by up to 14 dB at 100 kHz.
      - Pseudo-resistors of at least 5 Gohm, and OTA input noise of at most 5 nV/rtHz at 1 MHz.
-     - ifamp bench prints the input-referred noise at 1 MHz from its .noise run
+     - ifamp_noise bench (OTA input noise at 1 MHz from .noise) and the datasheet's channel noise estimate; the 5 nV/rtHz target and the 5 Gohm pseudo-resistance are not met and stand on the pending list
    * - R10
      - minor
      - The detector output could reach 1.27 V, above vdd_if, and forward bias the test switch's PMOS well.
@@ -69,7 +69,7 @@ Plan review
      - minor
      - Asserting tone_en steps the tone node and can hold an IF output near a rail for tens of microseconds.
      - The tester waits 0.1 ms after tone_en, and the tone switch grounds its output while off (case 3 below).
-     - ifamp_tone bench; the logic bench is not built yet
+     - ifamp_tone and testmode benches (tone read 0.1 ms after tone_en on the whole channel), and the logic bench, whose tester waits 0.1 ms after tone_en
 
 Second reading
 --------------

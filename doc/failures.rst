@@ -206,3 +206,54 @@ Each leaf schematic was redrawn for a reader and compared with the netlist that 
      $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl CELL.out
 
 lna, mixer, detector, test_switch and ota ended "Circuits match uniquely". netgen treats the kit's X-prefixed devices as black boxes and compares connections only, so the sorted device lines of each pair of netlists were also compared and are the same, sizes included. ifamp was redrawn as the OTA, the feedback network cell ifamp_fb and the power-on timer. Its hierarchy, flattened with `flatten class` on ota and ifamp_fb before `lvs`, matches the former ifamp flattened with its ota uniquely. tripler and lo_amp match uniquely with property errors only, because their pair devices are split into single-emitter instances and the kit's setup deletes Nx, and they match with no property error once Nx is written as m in both copies. Their estimated wire loads moved to lo_chain before layout. The comparison was run once, on the redrawn cells before any later change.
+
+Model
+-----
+
+Module hierarchy in Verilog-A
+   OpenVAF stops on a module instance inside a module ("expected discipline but found module"), so the channel model is a SPICE subcircuit, ``sustrio_model``, that joins one OSDI instance a block with the ports of sustrio.
+
+IF amplifier block run held by two chokes
+   The first IF amplifier run for the model held each gate through its own 1 GH choke, as the loop bench does, which forces the two gates equal at DC, so the output sat at the OTA's offset, about 0.67 V differential. The run now holds only the gates' common mode, with one choke and equal currents into both gates.
+
+IF amplifier driven from ideal sources
+   Driven by ideal sources at ifm, the loop ran away in the transient to -0.24 V differential with no drive at all. The run now drives ifm through the mixer's output resistance from the mixer block run (54 ohm a side at tt).
+
+Second transient after a reset
+   A second transient after ``reset`` in the IF amplifier run stopped at once on a NaN in the bias cell's HBT self-heating. The run is one transient whose drive steps up every 250 ns, five whole cycles a step.
+
+Parameter named like a cell
+   A deck parameter ``lo_amp`` was read as undefined, because the name is also a subcircuit. It is ``lo_level`` now.
+
+Planted capacitor swap not simulated to a figure
+   With the IF amplifier's input and feedback capacitors swapped, the model bench caught the fault at tt only. At slow_cold the lower corner (722 Hz) fell below the 1 kHz start of the block run's .ac sweep, so the fit stopped, and at fast_hot the run's transient stopped in its first femtoseconds with a step too small at the bias cell, after "The temperature limiting function received NaN" from an HBT's self-heating, which the clean run also printed. The sweep now starts at 1 Hz (the clean lower corner at slow_cold is 3.56 kHz, close to the old start) and the run sets gmin to 1e-15, which leaves the operating point unchanged to ten digits and also removes a start-up disturbance that had lowered the clean fast_hot ip1db by 0.155 dB. The faulted loop has 27.7 degrees of differential and 7.3 degrees of common-mode phase margin at fast_hot and does not oscillate. The fault now gives channel_cg of 0.42, -1.35 and 1.56 dB at tt, slow_cold and fast_hot.
+
+Test switch leaking when off
+   The first switch model turned on along a tanh about vdd_if/2, which left it about 1% on at en = 0, so the tone reached the IF output at -15 dB with tone_en low, where the transistor switch gives -71 dB or less. The model now turns on about the midpoint of the transistor switch's own turn-on and is exactly off at en = 0.
+
+Test port and flow
+------------------
+
+Power grid on a small core
+   The stock grid stopped with PDN-0185 on a 40 um core, because the platform's TopMetal1 straps need about 54 um. The block is 120 um square with an 80 um core.
+
+sen timed where it is data
+   OpenSTA carries the sen clock through the shift-enable multiplexers to the sclk flip-flops. With sen at the sclk period, its falling edge sat on a rising edge of sclk, which gave a false 0.06 ns hold check, and the clock tree builder made a tree to the multiplexer pins. sen is declared at twice the period with both edges on falling edges of sclk, as the tester drives it, which leaves about 45 to 50 ns both ways.
+
+Hold on the test enables
+   A 5 ns uncertainty on sen applied to the 0 ns output delay of det_en and tone_en gave -0.019 ns of hold slack at fast after the flow had added about 20 delay cells a side. The uncertainty now applies from sclk to sen only, and the enables carry a maximum delay only, since nothing samples them. The delay cells are gone.
+
+Unknown check in the reset test
+   In Icarus 13, ``$isunknown`` on a bit-select with an index expression reported known zeros as unknown. The reset test compares each bit with 0 and 1 explicitly.
+
+Density of the block
+   The kit's density rules failed over the block alone. The kit's fill script fills only inside an EdgeSeal frame, which a block does not have, so it added nothing at first. It finds its macros through the PDK variable, which must name ihp-sg13g2 for the run. In a temporary frame the fill left four findings (Activ 32.5%, Metal1 27.1%, Metal3 31.8%, Metal4 34.4%), because the core is 15% used and the margin's strips are narrower than the fill squares. A 60 um core left two findings, and smaller cores stopped the power grid. Decap cells in the rows left two (Metal3 31.8%, Metal4 34.4%), and OpenROAD's metal fill over the whole die closed them. Decap-only row fill stopped with DPL-0002 until fill_2 and fill_1 joined it. As a hook after the stock fill step, the die-wide metal fill had no effect because the step saves its result first, and as a hook before it the core was filled twice with overlapping shapes, which the platform's smaller DRC deck does not check. The stock step is off and the hook saves its own result, and the flow's DRC is the platform's full deck, fill rules included.
+
+Logic bench
+-----------
+
+Every sclk edge clocked twice
+   With the adc bridge's usual unknown band, each sclk edge reached the RTL as 0 to x and x to 1, two rising edges, so 0xA1 was loaded as 0x03. The bridges switch at one threshold, vdd_if/2, with no unknown band.
+
+Outputs unknown after a reset held from time zero
+   d_cosim sets the RTL's inputs to 0 before its processes wait on them, so a reset held low from time zero makes no falling edge and det_en and tone_en stayed unknown until the first edge of sen. The tester pulses rst_n after power-up, which is what the port's reset needs.
