@@ -17,7 +17,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 FLOOR_DB = -80
-LOGIC_BENCHES = {"logic": "RTL around the model", "reset": "RTL", "flow": "routed layout"}
+LOGIC_BENCHES = {"logic": "RTL around the model, no corner", "reset": "RTL, no corner",
+                 "flow": "routed layout at its own slow and fast corners"}
 
 
 class DataError(Exception):
@@ -90,6 +91,8 @@ def limit_text(spec):
 def number(value):
     if value is None:
         return ""
+    if value == int(value) and abs(value) < 1e4:
+        return str(int(value))
     if abs(value) >= 100 or value == 0:
         return f"{value:.1f}" if abs(value) < 1e4 else f"{value:.3g}"
     return f"{value:.3g}"
