@@ -54,17 +54,17 @@ picture: $(LAYOUT)
 channel: netlists layout
 	signoff sim $(CONFIG) channel --corner tt
 
-sim: netlists layout
+sim: netlists layout rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
 # crossings of process, supply and temperature, outside the locked corners
 CROSSED_CORNERS := slow_cold_high,fast_hot_low,slow_hot_low,typical_cold_high,slow_bcs_cold,slow_bcs_hot,fast_wcs_cold,fast_wcs_hot
 CROSSED_BENCHES := channel lochain bias_startup bias_loops lna mixer ifamp ifamp_loop ifamp_startup ifamp_recovery ifamp_servo ifamp_tone detector testmode
 
-crossed: netlists layout
+crossed: netlists layout rtl
 	signoff sim crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 --out build/crossed $(if $(JOBS),-j $(JOBS))
 
-# the test port must read cleanly in every tool that takes it
+# the test port must read cleanly in every tool that takes it; the testmode bench runs its vvp
 RTL := rtl/test_port.sv
 
 rtl:

@@ -16,13 +16,33 @@ vvdd_if vdd_if 0 pwl(0 0 1u {vdd_if})
 vok okdrv 0 pwl(0 0 1u {vdd_if})
 rok okdrv vcc_ok 1k
 
-* test port outputs: low from reset, both raised by one command at 20 us, 1 ns edge from vdd_if
-* through a cell's output resistance
-vcommand command 0 pwl(0 0 20u 0 20.001u 1)
-bdet_en det_drv 0 v = v(vdd_if) * v(command)
+* tester's serial lines at 10 MHz, 3 ns edges at vdd_if: rst_n pulsed after power-up, then
+* 1010_0011 msb first with sdi set on the falling edge of sclk, loaded by sen's rising edge at
+* 20 us. After the read the same word is sent again, so that sdo reads back the word held.
+vrst rst_n 0 pwl(0 {vdd_if} 2u {vdd_if} 2.003u 0 3u 0 3.003u {vdd_if})
+vsen sen 0 pwl(0 {vdd_if} 19.15u {vdd_if} 19.153u 0 20u 0 20.003u {vdd_if}
++ 125.15u {vdd_if} 125.153u 0 126u 0 126.003u {vdd_if})
+* sclk: two bursts of eight, in series
+vsclk sclk sclk_again pulse(0 {vdd_if} 19.2u 3n 3n 47n 100n 8)
+vsclk_again sclk_again 0 pulse(0 {vdd_if} 125.2u 3n 3n 47n 100n 8)
+vsdi sdi 0 pwl(0 0 19.15u 0 19.153u {vdd_if} 19.25u {vdd_if} 19.253u 0 19.35u 0 19.353u {vdd_if}
++ 19.45u {vdd_if} 19.453u 0 19.75u 0 19.753u {vdd_if} 19.95u {vdd_if} 19.953u 0
++ 125.15u 0 125.153u {vdd_if} 125.25u {vdd_if} 125.253u 0 125.35u 0 125.353u {vdd_if}
++ 125.45u {vdd_if} 125.453u 0 125.75u 0 125.753u {vdd_if} 125.95u {vdd_if} 125.953u 0)
+
+* test port RTL in Icarus. One threshold at vdd_if / 2 and no unknown band: an edge through an
+* unknown level reaches the RTL as two edges (0 to x and x to 1) and would clock it twice.
+.model to_logic adc_bridge(in_low={vdd_if/2} in_high={vdd_if/2})
+.model to_pin dac_bridge(out_low=0 out_high={vdd_if} t_rise=1n t_fall=1n)
+.model port d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/test_port.vvp"]
+ainputs [sclk sdi sen rst_n] [sclk_d sdi_d sen_d rst_n_d] to_logic
+aport [sclk_d sdi_d sen_d rst_n_d] [sdo_d det_en_d tone_en_d] port
+aoutputs [sdo_d det_en_d tone_en_d] [sdo det_drv tone_drv] to_pin
+
+* port outputs through a cell's output resistance, sdo into the tester
 rdet_en det_drv det_en 2k
-btone_en tone_drv 0 v = v(vdd_if) * v(command)
 rtone_en tone_drv tone_en 2k
+rsdo sdo 0 1meg
 
 * tester: tone of 1 MHz and 20 mV peak at 0 V DC from 50 ohm, meter of 1 Mohm and 20 pF
 vtone tone_src 0 dc 0 sin(0 20m 1e6 0 0 0)
@@ -42,10 +62,10 @@ cload_n if_n 0 2p
 
 .control
 set num_threads=1
-save if_p if_n atest xdut.det det_en tone_en vdd_if
+save if_p if_n atest xdut.det det_en tone_en vdd_if sdo
 
-* the tester reads 0.1 ms after the command, over five tone cycles
-tran 10n 125u 0 10n
+* the tester reads 0.1 ms after the command, over five tone cycles, then sends the word again
+tran 10n 126.1u 0 10n
 let t_read = 120u
 let t_stop = 125u
 
@@ -87,5 +107,23 @@ echo "if_cm_v = $&cm_avg"
 echo "if_offset_mv = $&offset_mv"
 echo "det_en_v = $&det_en_v"
 echo "tone_en_v = $&tone_en_v"
+
+* sdo just before each rising edge of sclk: the register after reset, then the word written
+meas tran vdd_if_v find v(vdd_if) at=19u > /dev/null
+let bit = 0
+let word_reset = 0
+let word_read = 0
+repeat 8
+  let t_first = 19.175u + bit * 100n
+  let t_again = 125.175u + bit * 100n
+  meas tran sdo_first find v(sdo) at=$&t_first > /dev/null
+  meas tran sdo_again find v(sdo) at=$&t_again > /dev/null
+  let word_reset = 2 * word_reset + (sdo_first gt vdd_if_v / 2)
+  let word_read = 2 * word_read + (sdo_again gt vdd_if_v / 2)
+  let bit = bit + 1
+end
+echo "sdo_after_reset = $&word_reset"
+* 163 is 1010_0011
+echo "sdo_readback = $&word_read"
 .endc
 .end
