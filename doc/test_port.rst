@@ -110,6 +110,8 @@ Verification
 
 The reset bench (``benches/test_port_reset.sv``, run by ``scripts/reset_test.py``) starts with every input unknown and no initial value in the design. It checks the three outputs for unknown values and for their reset value at 26 points: after reset at power-up, after a reset in the middle of a shift with sclk high, while sclk and sen toggle under reset with sdi high and then unknown, with sclk and sen unknown, on the same time step as a rising edge of sclk and of sen, and after a 1 ns reset pulse. Before each case it writes 1010_0011 and requires all three outputs high, so that the reset has something to clear. It prints unknown_outputs (0 to 3) and wrong_outputs, and the script exits non-zero when the compilation or the run fails or a count is missing.
 
+The testmode bench (``benches/testmode.sp``) runs the port's vvp from ``make rtl`` in Icarus through ngspice's d_cosim, on the transistor-level channel at every corner. The tester's lines reach the port at vdd_if with 3 ns edges, through adc bridges with one threshold at vdd_if / 2, and det_en and tone_en leave it through dac bridges at vdd_if and 2 kohm. The tester pulses rst_n 1 us after power-up and writes 1010_0011 at 10 MHz, loaded by sen at 20 us, and reads the channel 0.1 ms later. sdo reads 0 during that transfer and 1010_0011 when the word is sent again after the read. With the planted key fault the same command leaves both controls low, and the tone gain falls to -106 dB at tt.
+
 The flow (``scripts/flow.py``) takes the port through the kit's stock OpenROAD flow with ``flow/config.mk``, in a working folder under the sign-off run folder (``build/flow`` when run by hand). It runs make from that folder, so that no step writes into the flow's install. The flow repairs at the slow and fast corners of the kit's Liberty (1.08 V and 125 C, 1.32 V and -40 C), which lie outside the range of vdd_if and temperature on both sides.
 
 The block is 120 um square with an 80 um core, which its cells fill to 15%. It meets the kit's density rules on its own, with fill in three steps:
