@@ -15,7 +15,7 @@ The RF blocks run from vcc = 1.8 V and the IF amplifier from vdd_if = 1.2 V, eac
 
 ## Results
 
-Figures from `signoff run signoff/sustrio.toml` and `signoff run signoff/lo_core.toml` (runs of 2026-12-21). The tripler and the LO amplifier are simulated as extracted from their layout (capacitance only) in every bench, and every other block as its schematic with estimated wire loads. Where a row has mismatch samples the worst sample is given.
+Figures from `signoff run signoff/sustrio.toml` and `signoff run signoff/lo_core.toml` (runs of 2026-12-21). The tripler and the LO amplifier are simulated as extracted from their layout (capacitance only) in every bench, and every other block as its schematic with estimated wire loads. The channel gain and compression come from the Verilog-A model, whose parameters are fitted from block runs at the same corner. Where a row has mismatch samples the worst sample is given. The datasheet, `doc/datasheet.rst`, gives every figure with the run that made it, the curves, the pins and the test port's sequence.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -33,8 +33,13 @@ Figures from `signoff run signoff/sustrio.toml` and `signoff run signoff/lo_core
 | ifamp_startup: error 50 us after the vdd_if ramp | at most 50 mV | 0.6 | 6.5 | 12.4 | met, schematic |
 | detector: det step for a 6 dB LO step, read at atest | at least 40 mV | 50.4 | 46.8 | 50.6 | met, schematic |
 | hrr2 in signoff/lo_core.toml, the drawn core alone | at least 25 dB | 40.1 | 39.8 | 40.2 | met, extracted; DRC and LVS clean |
-| channel_cg, ip1db, model_agreement | | | | | model not built |
-| logic_bench, logic_reset, flow_routed, flow_setup, flow_hold | | | | | test port not built |
+| channel_cg: channel gain at a 20 MHz IF | at least 20 dB | 28.1 | 26.3 | 29.2 | met, model |
+| ip1db: input 1 dB compression point | at least -27 dBm | -23.4 | -22.8 | -22.5 | met, model |
+| model_agreement: model against transistors, mixer output at 250 MHz | at most 1.0 dB | 0.44 | 0.52 | 0.36 | met, model and extracted LO core |
+| logic_bench: failed checks of the test port around the model | 0 | 0 | | | met, RTL and model |
+| logic_reset: unknown outputs after reset | 0 | 0 | | | met, RTL in Icarus |
+| flow_routed: routing, DRC and antenna violations | 0 | 0 | | | met, routed test port |
+| flow_setup, flow_hold: worst slack, slow and fast corners, 5% derate | at least 0 ns | 14.99, 0.18 | | | met, routed test port |
 
 The project's own rows:
 
@@ -56,6 +61,8 @@ The project's own rows:
 | ifamp_servo_overshoot: gate servo overshoot after a 100 pA leakage step | at most 10% | under 0.001 | under 0.001 | under 0.001 | met |
 | ifamp_servo_settle: gate servo settling after the same step | at most 10 ms | 0.40 | 1.14 | 0.16 | met |
 | tone_gain: tester tone to the IF output | -3 to 3 dB | -0.10 | -0.08 | -0.10 | met |
+| testmode_tone_gain: the same on the whole channel, set by the test port's RTL | -3 to 3 dB | -0.09 | -0.08 | -0.09 | met, extracted LO core |
+| testmode_atest: atest against det in test mode, 1 Mohm and 20 pF meter | at most 2 mV | 0.14 | 0.62 | 0.07 | met, extracted LO core |
 
 Every row that the benches of `make crossed` print also holds at the eight crossings of process, supply, temperature and passives that it runs. The mismatch samples, ifamp_vccramp and ifamp_settle are not run there. The mixer-output gain spans 8.2 to 19.1 dB over them, lowest with slow transistors, bcs passives and 85 C. The crossings, the command that ran them and their figures are in `doc/corners.rst`. The IF amplifier's input noise, its pseudo-resistance and a few other plan targets are not met, and stand with their figures in `signoff/pending`.
 
@@ -65,15 +72,16 @@ The drawn LO core (tripler above, LO amplifier below), from `make picture`:
 
 ## Getting started
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, netgen, KLayout with its Python module, Python 3 and `signoff`, the sign-off tool that judges every row of the specification against the benches. The main commands are:
+The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice with its d_cosim bridge to Icarus, xschem, Magic, netgen, KLayout with its Python module, OpenVAF, Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3 and `signoff`, the sign-off tool that judges every row of the specification against the benches. The main commands are:
 
 ```
 make channel    # netlists every leaf, draws the LO core and runs the whole-channel bench at tt
-make test       # installs pytest and numpy if needed, and runs the project's tests
+make test       # installs pytest, numpy and matplotlib if needed, and runs the project's tests
 make signoff    # every bench at every corner, on the extracted LO core
+make datasheet  # the datasheet's curves and figure table, from the last make signoff
 ```
 
-`make sim BENCH=lochain CORNER=slow_cold` runs one bench at one corner while designing. `make layout` draws the LO core into build/layout, and `signoff run signoff/lo_core.toml` checks it in DRC and LVS and runs its hrr2 row. `make crossed` runs the block benches and the channel at the crossings (about 10 minutes on 8 cores with `JOBS=7`). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, and `SIGNOFF OPEN` means that everything that failed is on the pending list.
+`make sim BENCH=lochain CORNER=slow_cold` runs one bench at one corner while designing. `make model` compiles the Verilog-A model and `make rtl` lints and compiles the test port. `make layout` draws the LO core into build/layout, and `signoff run signoff/lo_core.toml` checks it in DRC and LVS and runs its hrr2 row. `make crossed` runs the block benches and the channel at the crossings (about 10 minutes on 8 cores with `JOBS=7`). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, and `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Repository
 
@@ -82,12 +90,15 @@ make signoff    # every bench at every corner, on the extracted LO core
 | xschem | the leaf schematics, drawn in xschem (the sources), and the symbols of the coil, the OTA and the IF feedback network |
 | spice | the coil subcircuit and the SPICE levels above the leaves (lo_chain, sustrio) |
 | layout | the Magic Tcl script that draws the LO core, and the step that adds the resistors' EXTBlock layer to its GDS |
-| benches | ngspice testbenches |
-| scripts | the channel bench's measurement and the layout picture |
+| model | the Verilog-A model, one module a block, and the subcircuit that joins them with the ports of sustrio |
+| rtl | the serial test port in SystemVerilog |
+| flow | the test port's configuration, constraints and hooks for the kit's OpenROAD flow |
+| benches | ngspice testbenches, the block runs that feed the model (benches/model) and the test port's reset bench |
+| scripts | the channel bench's measurement, the model's fit and benches, the logic bench, the reset test, the flow script, the datasheet's curves and the layout picture |
 | signoff | the sign-off configurations (sustrio, lo_core), the locked limits and the pending list |
 | crossed | the configuration of the crossed corners for `make crossed` |
 | tests | tests of the project's own scripts with their inputs in tests/cases, and the planted faults in tests/faults |
-| doc | design review, design failures, crossed corners, the drawn LO core and its picture |
+| doc | the datasheet with its curves, the test port, design review, design failures, crossed corners, the drawn LO core and its picture |
 
 ## Blocks
 
@@ -105,6 +116,8 @@ make signoff    # every bench at every corner, on the extracted LO core
 | bias | xschem | ib_lna ib_trip ib_loamp ib_mix ib_det ib_if vcc vdd_if gnd |
 | lo_chain | SPICE | lo_in_p lo_in_n lo_p lo_n vcc gnd ib_trip ib_loamp |
 | sustrio | SPICE | rf_in lo_in_p lo_in_n if_p if_n atest tone det_en tone_en vcc_ok vcc vdd_if gnd |
+| test_port | SystemVerilog | sclk sdi sen rst_n sdo det_en tone_en |
+| sustrio_model | SPICE of Verilog-A modules | the ports of sustrio |
 
 The bias block is a Delta-Vbe over R core (npn13G2 1x and 8x over 5.4 kohm of rppd) with a start-up circuit and cascoded hv PMOS outputs from vcc. At 27 C it sources 100 uA into each RF block's bias pin, where a diode-connected npn13G2 copies it into the block's own tails and base feeds, and 20 uA into the IF amplifier's ibias pin. ib_lna, ib_mix, ib_det and ib_if are constant-gm currents (84 and 119.5 uA at -20 and 85 C), so that a gain set by an rppd load holds over temperature and the resistor corner. ib_trip and ib_loamp are flat over temperature, because the LO chain's limiting amplitude is a current times a coil's impedance. The mixer's quad takes the LO through 0.6 pF a side, with its bases a constant-gm drop of about 65 mV below vcc, so that the LO peaks leave its base-collector junctions under 0.4 V forward.
 
@@ -136,7 +149,13 @@ vcc_ok is raised by the controller once both supplies are within 5%. The IF ampl
 | ifamp_servo | ifamp_servo_overshoot, ifamp_servo_settle | a 100 pA leakage step out of each gate after the servo has settled, against a run without it | 3 | 12 s | 33 s |
 | ifamp_tone | tone_gain | 1 MHz tester tone through the closed test switch | 3 | 10 s | 29 s |
 | detector | detector | LO port at 0.1 and 0.2 V peak a side through a tank tuned to gnd, mixer attached, det through the closed test switch to the 1 Mohm and 20 pF meter | 3 | 137 s | 375 s |
+| testmode | testmode_tone_gain, testmode_atest | sustrio in test mode with the LO off, the test port's RTL in Icarus through d_cosim loading 1010_0011 at 10 MHz, tone and atest read 0.1 ms later | 3 | 22 s | 62 s |
+| model | channel_cg, ip1db | `scripts/model.py model`: block runs of lna, mixer, lo_chain, ifamp, detector and both switches, the fit, then the Verilog-A channel at a 20 MHz IF, a drive sweep and the IF amplifier model's .ac | 3 | 116 s | 323 s |
+| agreement | model_agreement | the same block runs and model at a 250 MHz IF, and the channel bench's deck on transistors | 3 | 137 s | 400 s |
+| logic | logic_bench | the block runs at tt, a model run with the controls forced, and the RTL through d_cosim around the model for nine commands | 1 | 80 s | 80 s |
+| reset | logic_reset | `benches/test_port_reset.sv` in Icarus, 26 checks after reset | 1 | 1 s | 1 s |
+| flow | flow_routed, flow_setup, flow_hold | `scripts/flow.py`: the kit's OpenROAD flow, fill, the platform's full KLayout deck and OpenROAD timing at the slow and fast corners | 1 | 87 s | 87 s |
 
-Two faults are planted in copies of the project by the [[fault]] entries: the OTA's Miller capacitors drawn at a tenth of their area (`tests/faults/miller_cap_tenth.patch`, caught by ifamp_pm) and an off-by-one in the layout script's pair placement (`tests/faults/row_half_off_by_one.patch`, caught by LVS). The model, agreement, logic, reset and flow benches, the test port and the faults of the model and the logic are not built yet and stand in `signoff/pending`.
+Four faults are planted in copies of the project by the [[fault]] entries: the OTA's Miller capacitors drawn at a tenth of their area (`tests/faults/miller_cap_tenth.patch`, caught by ifamp_pm), the IF amplifier's input and feedback capacitors swapped (`tests/faults/if_caps_swapped.patch`, caught by channel_cg through the ifamp block run that feeds the model), the test port's key compared on bits 3:0 (`tests/faults/key_wrong_bits.patch`, caught by logic_bench and, built into the RTL of the test-mode run, by testmode_tone_gain) and an off-by-one in the layout script's pair placement (`tests/faults/row_half_off_by_one.patch`, caught by LVS).
 
-`make test` runs the tests of the channel measurement, on signals with known answers and on broken inputs. The design review of the plan, of the first landing, of the revised bias and of the cases found since is in `doc/design_review.rst`, and the failures met on the way, with their causes and fixes, in `doc/failures.rst`.
+`make test` runs the tests of the project's own measurements and fits (the channel measurement, the model's fits, the logic bench's checks, the reset test's and the flow's report readers, the datasheet's noise estimate), on inputs with known answers and on broken inputs. The design review of the plan, of the first landing, of the revised bias and of the cases found since is in `doc/design_review.rst`, and the failures met on the way, with their causes and fixes, in `doc/failures.rst`.
