@@ -59,9 +59,9 @@ sim: netlists layout rtl
 
 # crossings of process, supply and temperature, outside the locked corners
 CROSSED_CORNERS := slow_cold_high,fast_hot_low,slow_hot_low,typical_cold_high,slow_bcs_cold,slow_bcs_hot,fast_wcs_cold,fast_wcs_hot
-CROSSED_BENCHES := channel lochain bias_startup bias_loops lna mixer ifamp ifamp_loop ifamp_startup ifamp_recovery ifamp_servo ifamp_tone detector testmode
+CROSSED_BENCHES := channel lochain bias_startup bias_loops lna mixer ifamp ifamp_loop ifamp_startup ifamp_recovery ifamp_servo ifamp_tone detector testmode model
 
-crossed: netlists layout rtl
+crossed: netlists layout model rtl
 	signoff sim crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 --out build/crossed $(if $(JOBS),-j $(JOBS))
 
 # the test port must read cleanly in every tool that takes it; the testmode bench runs its vvp
