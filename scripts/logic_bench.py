@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+import measure
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "test_port.sv"
 MODEL_DECK = ROOT / "model" / "sustrio_model.spice"
@@ -137,14 +139,12 @@ def average(time, values, start, stop):
 
 def tone_amplitude(time, values, frequency, start, stop):
     """Peak of the component at frequency over a window of whole cycles."""
-    cycles = (stop - start) * frequency
-    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
-        raise BenchError(f"window of {cycles:g} cycles; whole cycles are needed")
-    grid, part = window(time, values, start, stop)
-    phase = 2 * math.pi * frequency * grid
-    in_phase = trapezoid(part * np.cos(phase), grid)
-    quadrature = trapezoid(part * np.sin(phase), grid)
-    return float(2 / (stop - start) * math.hypot(in_phase, quadrature))
+    if round((stop - start) * frequency) < 1:
+        raise BenchError(f"window of {(stop - start) * frequency:g} cycles; whole cycles are needed")
+    try:
+        return float(abs(measure.tone(time, values, frequency, start, stop)))
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from error
 
 
 def read_word(time, values, reads, high):
