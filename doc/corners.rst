@@ -470,6 +470,71 @@ Detector and bias
      - 21.8
      - 0.44
 
+Test mode
+---------
+
+The testmode bench runs the whole channel with the test port's RTL loading 1010_0011 after power-up, and reads the tester tone at the IF output and atest against det 0.1 ms later, with the LO off. These figures come from ``signoff sim crossed/crossed.toml testmode`` at the eight crossings (run of 2026-12-21, 3 min 25 s on one core), on the bench as committed with this document.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tone gain (dB)
+     - tone with tone_en low (dB)
+     - det (V)
+     - atest error (mV)
+     - sdo read-back
+   * - slow_cold_high
+     - -0.07
+     - -165.9
+     - 0.678
+     - 0.27
+     - 163
+   * - fast_hot_low
+     - -0.15
+     - -70.1
+     - 0.630
+     - 0.08
+     - 163
+   * - slow_hot_low
+     - -0.16
+     - -101.8
+     - 0.623
+     - 0.25
+     - 163
+   * - typical_cold_high
+     - -0.07
+     - -132.1
+     - 0.681
+     - 0.13
+     - 163
+   * - slow_bcs_cold
+     - -0.09
+     - -163.5
+     - 0.558
+     - 0.59
+     - 163
+   * - slow_bcs_hot
+     - -0.15
+     - -103.1
+     - 0.732
+     - 0.16
+     - 163
+   * - fast_wcs_cold
+     - -0.01
+     - -113.6
+     - 0.687
+     - 0.08
+     - 163
+   * - fast_wcs_hot
+     - -0.11
+     - -70.0
+     - 0.635
+     - 0.08
+     - 163
+
+The read-back of 163 is 1010_0011, the word written before it.
+
 Before the repairs
 ------------------
 
