@@ -10,7 +10,7 @@ LOADS := build/subckt/mixer.spice build/subckt/detector.spice build/subckt/bias.
 MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout model picture channel sim crossed test signoff datasheet clean rtl
+.PHONY: all netlists layout model channel sim crossed test signoff datasheet clean rtl
 
 all: netlists model
 
@@ -47,10 +47,6 @@ $(LAYOUT) &: layout/lo_core.tcl layout/extblock.py
 	@grep -q '^lo_core done$$' build/layout/lo_core.log || { grep -i error build/layout/lo_core.log; rm -f $(LAYOUT); exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $(LAYOUT)
 
-# doc/lo_core.png is committed; remake it after a change of the layout
-picture: $(LAYOUT)
-	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT) --out doc/lo_core.png
-
 channel: netlists layout
 	signoff sim $(CONFIG) channel --corner tt
 
@@ -81,9 +77,9 @@ build/.pydeps: Makefile
 test: build/.pydeps
 	python3 -m pytest -q tests
 
-# curves and the figure table of doc/datasheet.rst, from the last `make signoff`; the OTA noise
-# bench has no row, so it is run here for the noise estimate
-datasheet: build/.pydeps
+# curves, layout picture and figure table of doc/datasheet.rst, from the last `make signoff`; the
+# OTA noise bench has no row, so it is run here for the noise estimate
+datasheet: build/.pydeps $(LAYOUT)
 	signoff sim $(CONFIG) ifamp_noise --samples 0 --out build/datasheet/noise
 	python3 scripts/datasheet.py --run build/signoff/sustrio --noise-run build/datasheet/noise --doc doc
 

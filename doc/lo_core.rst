@@ -5,7 +5,7 @@ The tripler and the LO amplifier are drawn as two cells, tripler and lo_amp, by 
 
 .. image:: lo_core.png
 
-The picture shows tripler above lo_amp in the kit's layer colours. It is made from the GDS of ``make layout`` by ``scripts/layout_png.py`` through ``make picture``, and is committed with that script.
+The picture shows tripler above lo_amp in the kit's layer colours. It is made from the GDS of ``make layout`` by ``scripts/datasheet.py`` through ``make datasheet``, and is committed with that script.
 
 Devices
 -------

@@ -4,6 +4,7 @@ import argparse
 import csv
 import datetime
 import math
+import os
 import re
 import sys
 import tomllib
@@ -337,6 +338,37 @@ def noise_lines(spec_dir, noise_dir, values):
     return lines
 
 
+def layout_picture(gds_files, out, width=1400, height=900):
+    """Tripler above lo_amp in the kit's layer colours, from the GDS that `make layout` writes."""
+    import klayout.db as db
+    import klayout.lay as lay
+
+    # Both files hold the kit's npn13G2 and generated cells of the same names and contents.
+    layout = db.Layout()
+    for path in gds_files:
+        if not Path(path).exists():
+            raise DataError(f"no layout {path}: run make layout")
+        layout.read(str(path))
+    top = layout.create_cell("lo_core")
+    y = 0.0
+    for path in gds_files:
+        cell = layout.cell(Path(path).stem)
+        box = cell.dbbox()
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(-box.left, y - box.top)))
+        y -= box.height() + 10.0
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.show_layout(layout, False)
+    view.active_cellview().cell = top
+    view.load_layer_props(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(out), width, height)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", default="signoff/sustrio.toml")
@@ -344,6 +376,8 @@ def main():
     parser.add_argument("--noise-run", default="build/datasheet/noise",
                         help="the folder of a signoff sim of the ifamp_noise bench, which has no row")
     parser.add_argument("--doc", default="doc")
+    parser.add_argument("--gds", nargs="+", default=["build/layout/tripler.gds", "build/layout/lo_amp.gds"],
+                        help="the drawn cells, top to bottom")
     args = parser.parse_args()
 
     spec_dir = Path(args.run) / "spec"
@@ -358,6 +392,7 @@ def main():
     harmonics_plot(spec_dir, doc / "lo_harmonics.png")
     conversion_gain_plot(spec_dir, doc / "conversion_gain.png")
     compression_plot(spec_dir, doc / "compression.png")
+    layout_picture(args.gds, doc / "lo_core.png")
 
 
 if __name__ == "__main__":

@@ -66,7 +66,7 @@ The project's own rows:
 
 Every row that the benches of `make crossed` print also holds at the eight crossings of process, supply, temperature and passives that it runs. The mismatch samples, ifamp_vccramp and ifamp_settle are not run there. The mixer-output gain spans 8.2 to 19.1 dB over them, lowest with slow transistors, bcs passives and 85 C. The crossings, the command that ran them and their figures are in `doc/corners.rst`. The IF amplifier's input noise, its pseudo-resistance and a few other plan targets are not met, and stand with their figures in `signoff/pending`.
 
-The drawn LO core (tripler above, LO amplifier below), from `make picture`:
+The drawn LO core (tripler above, LO amplifier below), from `make datasheet`:
 
 ![LO core layout](doc/lo_core.png)
 
