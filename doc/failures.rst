@@ -231,6 +231,9 @@ Parameter named like a cell
 Planted capacitor swap not simulated to a figure
    With the IF amplifier's input and feedback capacitors swapped, the model bench caught the fault at tt only. At slow_cold the lower corner (722 Hz) fell below the 1 kHz start of the block run's .ac sweep, so the fit stopped, and at fast_hot the run's transient stopped in its first femtoseconds with a step too small at the bias cell, after "The temperature limiting function received NaN" from an HBT's self-heating, which the clean run also printed. The sweep now starts at 1 Hz (the clean lower corner at slow_cold is 3.56 kHz, close to the old start) and the run sets gmin to 1e-15, which leaves the operating point unchanged to ten digits and also removes a start-up disturbance that had lowered the clean fast_hot ip1db by 0.155 dB. The faulted loop has 27.7 degrees of differential and 7.3 degrees of common-mode phase margin at fast_hot and does not oscillate. The fault now gives channel_cg of 0.42, -1.35 and 1.56 dB at tt, slow_cold and fast_hot.
 
+IF amplifier transient stopped at three crossings
+   At typical_cold_high, fast_wcs_cold and fast_wcs_hot the IF amplifier block run's transient stopped at its first step, after "The temperature limiting function received NaN", with a step too small at the bias cell's pg node. gmin from 1e-12 to 1e-16, trap, a smaller first step and tighter tolerances stopped the same way. The bias cell was not the cause: with its HBTs' self-heating off the run still stopped there. The cause is the 1 GH choke that holds the gates' common mode. At the first steps of some 10 fs its branch stands near 1e23 ohm in the matrix, far past double precision, and the Newton steps go wrong wherever the error lands. With the choke at 100 kH the run still stopped at two of the three crossings, at 10 kH and below it ran, and the drive figures agree to 1e-5 from 10 H to 10 kH. The choke now drops to 100 H for the transient only, after the operating point and the .ac runs, where it is a short or unchanged. The earlier stops of a second transient after a reset and of the faulted run at fast_hot fit the same cause. With the choke dropped, the default gmin gives the same figures at all eleven corners as gmin at 1e-15, so the start-up disturbance at fast_hot that 1e-15 had covered came from the choke too, and the run no longer sets gmin. A supply ramp from zero, as in the product's benches, was not used: the choke stays in the transient all the same, and with the precharge released the ramp would leave the gates' common mode to the pseudo-resistors for far longer than the run. The NaN message also comes from the first Newton steps of the operating point at every corner, which gmin stepping recovers.
+
 Test switch leaking when off
    The first switch model turned on along a tanh about vdd_if/2, which left it about 1% on at en = 0, so the tone reached the IF output at -15 dB with tone_en low, where the transistor switch gives -71 dB or less. The model now turns on about the midpoint of the transistor switch's own turn-on and is exactly off at en = 0.
 

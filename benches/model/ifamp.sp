@@ -1,11 +1,6 @@
 if amplifier block run for the model: closed-loop response, input and tone admittance, output drive
 .option method=gear
 
-* gmin at 1e-15 keeps the first time steps of the transient clear of a NaN in the bias cell's HBT
-* self-heating, which at fast_hot either stops the run or kicks the gate common mode by 20 mV. The
-* operating point is the same as with the default 1e-12.
-.option gmin=1e-15
-
 * 10 Tohm from every node to ground lets the operating point converge at slow_cold, where the
 * pseudo-resistor midpoints are otherwise floating
 .option rshunt=1e13
