@@ -58,7 +58,42 @@ which runs ``signoff sim crossed/crossed.toml`` with the benches listed in the M
      - 1.71, 1.14
      - 85
 
-Every row of the sign-off configuration that these benches print is met at every crossing. The mixer-output gain spans 9.3 to 18.9 dB over them, and 13.1 to 15.8 dB over the locked corners. It is lowest with slow transistors at 85 C, where the LNA's gain falls with the transistors' speed at 60 GHz although its currents follow the bias.
+Every row of the sign-off configuration that these benches print is met at every crossing, except ip1db at fast_wcs_cold (below). The mixer-output gain spans 9.3 to 18.9 dB over them, and 13.1 to 15.8 dB over the locked corners. It is lowest with slow transistors at 85 C, where the LNA's gain falls with the transistors' speed at 60 GHz although its currents follow the bias.
+
+The model bench joined these runs later. Its figures come from ``signoff sim crossed/crossed.toml model --samples 0 -j 2`` at the eight crossings (run of 2026-12-21, 6 minutes of wall time on two cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - channel_cg (dB)
+     - ip1db (dBm)
+   * - slow_cold_high
+     - 26.634
+     - -23.075
+   * - fast_hot_low
+     - 28.927
+     - -22.207
+   * - slow_hot_low
+     - 23.168
+     - -18.993
+   * - typical_cold_high
+     - 29.027
+     - -24.922
+   * - slow_bcs_cold
+     - 24.875
+     - -21.726
+   * - slow_bcs_hot
+     - 22.456
+     - -18.255
+   * - fast_wcs_cold
+     - 32.289
+     - -27.678
+   * - fast_wcs_hot
+     - 30.628
+     - -23.958
+
+channel_cg holds its 20 dB everywhere. ip1db misses its -27 dBm at fast_wcs_cold by 0.68 dB, where the channel gain is highest and the IF amplifier's output compression is reached at the lowest input. This miss is open.
 
 Channel
 -------
