@@ -93,7 +93,7 @@ The model bench joined these runs later. Its figures come from ``signoff sim cro
      - 30.628
      - -23.958
 
-channel_cg holds its 20 dB everywhere. ip1db misses its -27 dBm at fast_wcs_cold by 0.68 dB, where the channel gain is highest and the IF amplifier's output compression is reached at the lowest input. This miss is open.
+channel_cg holds its 20 dB everywhere. ip1db misses its -27 dBm at fast_wcs_cold by 0.68 dB. There the LNA's gain to rfm is highest (9.58, or 19.6 dB, against 6.49 at tt), because its gain at 60 GHz rises with the transistors' speed, while the mixer's fitted input saturation voltage is lowest (0.199 V against 0.237 V at tt), because its constant-gm current and with it the degeneration voltage fall at -20 C. The mixer's input compresses first. This miss is open.
 
 Channel
 -------

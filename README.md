@@ -64,7 +64,7 @@ The project's own rows:
 | testmode_tone_gain: the same on the whole channel, set by the test port's RTL | -3 to 3 dB | -0.09 | -0.08 | -0.09 | met, extracted LO core |
 | testmode_atest: atest against det in test mode, 1 Mohm and 20 pF meter | at most 2 mV | 0.14 | 0.62 | 0.07 | met, extracted LO core |
 
-Every row that the benches of `make crossed` print also holds at the eight crossings of process, supply, temperature and passives that it runs, except ip1db at fast_wcs_cold (-27.7 dBm against at least -27 dBm), which is open. The mismatch samples, ifamp_vccramp and ifamp_settle are not run there. The mixer-output gain spans 8.2 to 19.1 dB over them, lowest with slow transistors, bcs passives and 85 C. The crossings, the command that ran them and their figures are in `doc/corners.rst`. The IF amplifier's input noise, its pseudo-resistance and a few other plan targets are not met, and stand with their figures in `signoff/pending`.
+Every row that the benches of `make crossed` print also holds at the eight crossings of process, supply, temperature and passives that it runs, except ip1db at fast_wcs_cold (-27.7 dBm against at least -27 dBm), which is open. The mismatch samples, ifamp_vccramp and ifamp_settle are not run there. The mixer-output gain spans 9.3 to 18.9 dB over them, lowest with slow transistors, bcs passives and 85 C. The crossings, the command that ran them and their figures are in `doc/corners.rst`. The IF amplifier's input noise, its pseudo-resistance and a few other plan targets are not met, and stand with their figures in `signoff/pending`.
 
 The drawn LO core (tripler above, LO amplifier below), from `make datasheet`:
 
