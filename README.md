@@ -129,7 +129,7 @@ vcc_ok is raised by the controller once both supplies are within 5%. The IF ampl
 
 ## Verification
 
-`signoff run signoff/sustrio.toml` runs every bench at tt, slow_cold and fast_hot, and the rows with samples under fixed-seed mismatch at tt. The whole run took 5 min 36 s of wall time and 22 CPU-minutes with `-j 4` on 8 cores, beside a run of `make crossed` on the other four cores, and `signoff run signoff/lo_core.toml` (DRC, LVS, extraction, hrr2 and the layout fault) 11 s (runs of 2026-12-21). The times below are the wall time of each ngspice run, taken from its run folder, with one run a core.
+`signoff run signoff/sustrio.toml` runs every bench at tt, slow_cold and fast_hot, the rows with samples under fixed-seed mismatch at tt, and the benches without corners once, then the four planted faults. The whole run took 13 min 53 s of wall time and 41 CPU-minutes with `-j 4` on 8 cores, beside other runs on the remaining cores, and `signoff run signoff/lo_core.toml` (DRC, LVS, extraction, hrr2 and the layout fault) 21 s (runs of 2026-12-21). The times below are the wall time of each run, taken from its run folder, with one run a core.
 
 | bench | rows | what it runs | runs | longest run | all runs |
 |---|---|---|---|---|---|
@@ -149,12 +149,12 @@ vcc_ok is raised by the controller once both supplies are within 5%. The IF ampl
 | ifamp_servo | ifamp_servo_overshoot, ifamp_servo_settle | a 100 pA leakage step out of each gate after the servo has settled, against a run without it | 3 | 12 s | 33 s |
 | ifamp_tone | tone_gain | 1 MHz tester tone through the closed test switch | 3 | 10 s | 29 s |
 | detector | detector | LO port at 0.1 and 0.2 V peak a side through a tank tuned to gnd, mixer attached, det through the closed test switch to the 1 Mohm and 20 pF meter | 3 | 137 s | 375 s |
-| testmode | testmode_tone_gain, testmode_atest | sustrio in test mode with the LO off, the test port's RTL in Icarus through d_cosim loading 1010_0011 at 10 MHz, tone and atest read 0.1 ms later | 3 | 22 s | 62 s |
-| model | channel_cg, ip1db | `scripts/model.py model`: block runs of lna, mixer, lo_chain, ifamp, detector and both switches, the fit, then the Verilog-A channel at a 20 MHz IF, a drive sweep and the IF amplifier model's .ac | 3 | 116 s | 323 s |
-| agreement | model_agreement | the same block runs and model at a 250 MHz IF, and the channel bench's deck on transistors | 3 | 137 s | 400 s |
-| logic | logic_bench | the block runs at tt, a model run with the controls forced, and the RTL through d_cosim around the model for nine commands | 1 | 80 s | 80 s |
+| testmode | testmode_tone_gain, testmode_atest | sustrio in test mode with the LO off, the test port's RTL in Icarus through d_cosim loading 1010_0011 at 10 MHz, tone and atest read 0.1 ms later | 3 | 27 s | 80 s |
+| model | channel_cg, ip1db | `scripts/model.py model`: block runs of lna, mixer, lo_chain, ifamp, detector and both switches, the fit, then the Verilog-A channel at a 20 MHz IF, a drive sweep and the IF amplifier model's .ac | 3 | 105 s | 304 s |
+| agreement | model_agreement | the same block runs and model at a 250 MHz IF, and the channel bench's deck on transistors | 3 | 137 s | 375 s |
+| logic | logic_bench | the block runs at tt, a model run with the controls forced, and the RTL through d_cosim around the model for nine commands | 1 | 61 s | 61 s |
 | reset | logic_reset | `benches/test_port_reset.sv` in Icarus, 26 checks after reset | 1 | 1 s | 1 s |
-| flow | flow_routed, flow_setup, flow_hold | `scripts/flow.py`: the kit's OpenROAD flow, fill, the platform's full KLayout deck and OpenROAD timing at the slow and fast corners | 1 | 87 s | 87 s |
+| flow | flow_routed, flow_setup, flow_hold | `scripts/flow.py`: the kit's OpenROAD flow, fill, the platform's full KLayout deck and OpenROAD timing at the slow and fast corners | 1 | 95 s | 95 s |
 
 Four faults are planted in copies of the project by the [[fault]] entries: the OTA's Miller capacitors drawn at a tenth of their area (`tests/faults/miller_cap_tenth.patch`, caught by ifamp_pm), the IF amplifier's input and feedback capacitors swapped (`tests/faults/if_caps_swapped.patch`, caught by channel_cg through the ifamp block run that feeds the model), the test port's key compared on bits 3:0 (`tests/faults/key_wrong_bits.patch`, caught by logic_bench and, built into the RTL of the test-mode run, by testmode_tone_gain) and an off-by-one in the layout script's pair placement (`tests/faults/row_half_off_by_one.patch`, caught by LVS).
 
