@@ -85,8 +85,9 @@ C {sg13g2_pr/rppd.sym} -1020 0 0 0 {name=R1 w=1e-6 l=20.7e-6 model=rppd body=gnd
 T {5.4 kohm: 10 uA at 27 C} -1100 80 0 0 0.2 0.2 {}
 N -1020 -70 -1020 -30 {lab=ne}
 N -1020 30 -1020 240 {lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} -900 -500 0 0 {name=CG model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-T {holds vsg through vcc steps} -960 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -900 -500 0 0 {name=CG model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+T {holds vsg through vcc steps
+and damps the start-up} -960 -590 0 0 0.2 0.2 {}
 N -900 -600 -900 -530 {lab=vcc}
 N -900 -470 -900 -440 {lab=pg}
 C {sg13g2_pr/rppd.sym} -800 -540 0 0 {name=RC w=1e-6 l=77e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -189,17 +190,31 @@ N 140 -470 140 -370 {lab=lna_s}
 N 140 -370 140 -340 {lab=lna_s}
 N 100 -340 100 -280 {lab=vcasc}
 N 140 -310 140 -180 {lab=ib_lna}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 -500 0 0 {name=MMIX l=1u w=20u ng=2 m=10 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 -500 0 0 {name=MMIX l=1u w=10u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -500 0 0 {name=MMIXV l=1u w=20u ng=2 m=7 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8p ad=3.8p ps=41.36u pd=20.76u}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 -340 0 0 {name=MMIXC l=1u w=20u ng=2 m=10 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8p ad=3.8p ps=41.36u pd=20.76u}
-T {10 units} 280 -680 0 0 0.2 0.2 {}
-N 340 -600 340 -530 {lab=vcc}
-N 340 -530 340 -500 {lab=vcc}
-N 300 -500 300 -440 {lab=pg}
-N 340 -470 340 -370 {lab=mix_s}
+T {flat, as the tripler
+output: the rf pair's
+linear range is its
+current times the
+degeneration} 250 -740 0 0 0.2 0.2 {}
+N 280 -600 280 -530 {lab=vcc}
+N 280 -530 280 -500 {lab=vcc}
+N 240 -500 240 -440 {lab=pg}
+N 280 -470 280 -400 {lab=mix_s}
+N 340 -400 340 -370 {lab=mix_s}
+N 420 -600 420 -530 {lab=vcc}
+N 420 -530 420 -500 {lab=vcc}
+N 380 -500 380 -420 {lab=z}
+N 420 -470 420 -400 {lab=mix_s}
+N 280 -400 340 -400 {lab=mix_s}
+N 340 -400 420 -400 {lab=mix_s}
 N 340 -370 340 -340 {lab=mix_s}
 N 300 -340 300 -280 {lab=vcasc}
 N 340 -310 340 -180 {lab=ib_mix}

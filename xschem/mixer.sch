@@ -173,8 +173,8 @@ C {sg13g2_pr/npn13G2.sym} -520 -280 0 0 {name=QQ model=npn13G2 spiceprefix=X Nx=
 C {lab_pin.sym} -540 -280 0 0 {name=l23 lab=bias}
 C {lab_pin.sym} -500 -280 0 1 {name=l24 lab=gnd}
 T {copy of the 100 uA
-bias: constant-gm
-drop like the loads} -430 -300 0 0 0.2 0.2 {}
+bias: flat drop
+like the loads} -430 -300 0 0 0.2 0.2 {}
 C {lab_wire.sym} -500 -220 0 0 {name=l25 lab=quad_emitter}
 C {sg13g2_pr/rppd.sym} -500 -180 0 0 {name=RQE w=1e-6 l=9.78e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -500 -150 0 0 {name=l26 lab=gnd}
