@@ -232,3 +232,8 @@ Found during design
      - The LNA's stage currents followed the HBT corner and temperature through the Vbe difference between its replica and its stages, so the mixer-output gain fell to 8.24 dB at slow transistors, bcs passives and 85 C, 0.24 dB from its row.
      - A replica at the stages' current density feeds the stage bases through a PMOS mirror, and the base-current drops of both stages are equal.
      - channel and lna benches at the crossings (cg_mixer row)
+   * - D9
+     - serious
+     - At fast transistors, wcs passives, 1.89 V and -20 C the LNA's gain to rfm is 19.6 dB and the mixer's constant-gm current is 84% of typical, so the mixer's input compressed first and the model's ip1db was -27.68 dBm against -27 dBm, while every locked corner passed.
+     - The mixer's RF pair takes a current flat over temperature, made like the tripler's (2.5 core units and 7 units of Vbe over R), and the bias core's gate capacitor grows to 36 um a side to keep its start-up damped.
+     - model bench at the crossings (ip1db row), channel bench at the crossings (cg_mixer row, lowest at slow_bcs_hot), bias_startup at the crossings (ringing rows)

@@ -63,6 +63,9 @@ Conversion gain (open)
 Quad Vbc at the LO peaks
    With its bases on the LO port at vcc, the quad reached a forward Vbc of 0.41 V at tt and 0.43 V at fast_hot in the channel bench, because the LO port swung from 1.597 to 2.053 V about a 1.80 V mean while ifm_p fell to 1.654 V. Four attempts were made on the channel bench. The new bias alone gave 0.401 V at tt and 0.426 V at 85 C with bcs resistors, the largest value falling in the first LO cycles, 13 mV above the steady state. About 780 ohm of rppd damping across the LO tank cut the LO spread to 0.098 to 0.171 V, because the LO amplifier runs near the edge of limiting, and it was dropped. The quad's bases were then coupled to the LO port through 0.6 pF a side and fed from quad_bias, a constant-gm drop of about 65 mV below vcc that tracks the load drop over temperature, which gave 0.300 V at tt. A diode (QD) above the copy transistor QQ brought QQ's Vce from 1.49 V to about 0.7 V. The channel now gives 0.27, 0.33 and 0.30 V at tt, slow_cold and fast_hot (channel runs on the extracted LO core), and at most 0.35 V at the crossings.
 
+Mixer input compression at cold
+   The model bench gave ip1db of -27.68 dBm at fast_wcs_cold, where the LNA's voltage gain to rfm is 9.58 and the mixer's fitted saturation voltage was 0.199 V against 0.237 V at tt. The RF pair's linear range is its current times its degeneration (about 16 ohm against an re of about 10 ohm), and its constant-gm current is 84% of typical at -20 C. ib_mix is now built like the tripler's output, 2.5 core units and 7 units of the Vbe current. In the mixer block run at fast_wcs_cold the saturation voltage went to 0.240 V and the mixer gain from -1.07 to -0.77 dB, and at slow_bcs_hot the gain went from -2.78 to -3.27 dB. ip1db is now -26.91 dBm at fast_wcs_cold and cg_mixer 8.61 dB at slow_bcs_hot. Taking 7.5 units of gate off the core's pg node left its start-up underdamped: bias_ringing_step reached 13.3% at typical_cold_high, 12.7% at slow_cold_high and 5.6% at fast_wcs_cold. A larger or smaller CZ did not help (11.7 to 14.2%). CG at 29, 36 and 45 um gave 2.43, 0.36 and 0.71% at fast_wcs_cold, and CG is now 36 um a side. The ringing does not fall steadily with CG, so the core's start-up margin is thin.
+
 LO chain
 --------
 

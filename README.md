@@ -11,7 +11,7 @@ lo_in_p/n ─┤├─[tripler]─┤├─[LO amplifier]────┴──[d
                                                           det_en, tone_en, vcc_ok ─┘
 ```
 
-The RF blocks run from vcc = 1.8 V and the IF amplifier from vdd_if = 1.2 V, each within 5%, from -20 to 85 C. Every block is transistor level on the kit's devices. One Delta-Vbe over R bias block feeds them all: constant-gm currents for the resistively loaded gains and the IF amplifier, and currents flat over temperature for the LO chain, none of them following vcc. The coils are a lumped subcircuit with Q = 12 at each coil's own working frequency, since the kit has no inductor model.
+The RF blocks run from vcc = 1.8 V and the IF amplifier from vdd_if = 1.2 V, each within 5%, from -20 to 85 C. Every block is transistor level on the kit's devices. One Delta-Vbe over R bias block feeds them all: constant-gm currents for the LNA, the detector and the IF amplifier, and currents flat over temperature for the LO chain and the mixer, none of them following vcc. The coils are a lumped subcircuit with Q = 12 at each coil's own working frequency, since the kit has no inductor model.
 
 ## Results
 
@@ -119,7 +119,7 @@ make datasheet  # the datasheet's curves and figure table, from the last make si
 | test_port | SystemVerilog | sclk sdi sen rst_n sdo det_en tone_en |
 | sustrio_model | SPICE of Verilog-A modules | the ports of sustrio |
 
-The bias block is a Delta-Vbe over R core (npn13G2 1x and 8x over 5.4 kohm of rppd) with a start-up circuit and cascoded hv PMOS outputs from vcc. At 27 C it sources 100 uA into each RF block's bias pin, where a diode-connected npn13G2 copies it into the block's own tails and base feeds, and 20 uA into the IF amplifier's ibias pin. ib_lna, ib_mix, ib_det and ib_if are constant-gm currents (84 and 119.5 uA at -20 and 85 C), so that a gain set by an rppd load holds over temperature and the resistor corner. ib_trip and ib_loamp are flat over temperature, because the LO chain's limiting amplitude is a current times a coil's impedance. The mixer's quad takes the LO through 0.6 pF a side, with its bases a constant-gm drop of about 65 mV below vcc, so that the LO peaks leave its base-collector junctions under 0.4 V forward.
+The bias block is a Delta-Vbe over R core (npn13G2 1x and 8x over 5.4 kohm of rppd) with a start-up circuit and cascoded hv PMOS outputs from vcc. At 27 C it sources 100 uA into each RF block's bias pin, where a diode-connected npn13G2 copies it into the block's own tails and base feeds, and 20 uA into the IF amplifier's ibias pin. ib_lna, ib_det and ib_if are constant-gm currents (84 and 119.5 uA at -20 and 85 C), so that a gain set by an rppd load holds over temperature and the resistor corner. ib_trip, ib_loamp and ib_mix are flat over temperature, because the LO chain's limiting amplitude is a current times a coil's impedance, and the linear range of the mixer's lightly degenerated RF pair is its current times its degeneration, which a constant-gm current lets fall at cold. The mixer's quad takes the LO through 0.6 pF a side, with its bases a drop of about 65 mV below vcc made from the same current as the loads' drop, so that the LO peaks leave its base-collector junctions under 0.4 V forward.
 
 The IF amplifier is the OTA, its feedback network ifamp_fb (input and feedback capacitors, pseudo-resistors with their gate servo, precharge and output shorts, tone capacitor, reference) and the power-on timer. The loop and noise benches instantiate ota and ifamp_fb as they stand in the product.
 
