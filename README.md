@@ -20,22 +20,22 @@ Figures from `signoff run signoff/sustrio.toml` and `signoff run signoff/lo_core
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
 | channel_typical: conversion gain to the mixer output, 250 MHz IF | at least 8 dB | 14.8 | | | met |
-| cg_mixer: the same at every corner | at least 8 dB | 14.8 | 13.1 | 15.8 | met, extracted LO core |
+| cg_mixer: the same at every corner | at least 8 dB | 14.8 | 13.7 | 15.1 | met, extracted LO core |
 | vce_max: largest HBT collector-emitter voltage | at most 1.5 V | 1.25 | 1.19 | 1.35 | met, extracted LO core |
 | power, both supplies | at most 70 mW | 42.2 | | | met |
-| hrr2: second-harmonic rejection at the LO amplifier output | at least 25 dB | 40.1 | 39.8 | 40.2 | met, extracted |
-| hrr2_mismatch: the same, 20 samples at tt | at least 25 dB | 39.0 worst | | | met, extracted |
-| hrr1: fundamental rejection (stretch) | at least 30 dB | 45.5 | 44.1 | 40.5 | met, extracted |
+| hrr2: second-harmonic rejection at the LO amplifier output | at least 25 dB | 40.1 | 39.8 | 39.9 | met, extracted |
+| hrr2_mismatch: the same, 20 samples at tt | at least 25 dB | 39.1 worst | | | met, extracted |
+| hrr1: fundamental rejection (stretch) | at least 30 dB | 45.5 | 44.1 | 40.2 | met, extracted |
 | lna_nf: LNA noise figure (stretch) | at most 7 dB | 4.5 | 5.2 | 3.9 | met, schematic |
 | ifamp_hd3: HD3 at 0.8 Vpp, 2 MHz | at most -60 dBc | -76.6 | -80.0 | -72.3 | met, schematic |
 | ifamp_pm: differential loop phase margin | at least 60 deg | 69.7 | 70.3 | 69.5 | met, schematic |
 | cmfb_pm: common-mode loop phase margin | at least 45 deg | 78.5 | 67.2 | 79.6 | met, schematic |
 | ifamp_startup: error 50 us after the vdd_if ramp | at most 50 mV | 0.6 | 6.5 | 12.4 | met, schematic |
-| detector: det step for a 6 dB LO step, read at atest | at least 40 mV | 50.4 | 46.8 | 50.6 | met, schematic |
-| hrr2 in signoff/lo_core.toml, the drawn core alone | at least 25 dB | 40.1 | 39.8 | 40.2 | met, extracted; DRC and LVS clean |
-| channel_cg: channel gain at a 20 MHz IF | at least 20 dB | 28.1 | 26.3 | 29.2 | met, model |
-| ip1db: input 1 dB compression point | at least -27 dBm | -23.4 | -22.8 | -22.5 | met, model |
-| model_agreement: model against transistors, mixer output at 250 MHz | at most 1.0 dB | 0.44 | 0.52 | 0.36 | met, model and extracted LO core |
+| detector: det step for a 6 dB LO step, read at atest | at least 40 mV | 50.4 | 47.1 | 50.2 | met, schematic |
+| hrr2 in signoff/lo_core.toml, the drawn core alone | at least 25 dB | 40.1 | 39.8 | 39.9 | met, extracted; DRC and LVS clean |
+| channel_cg: channel gain at a 20 MHz IF | at least 20 dB | 28.1 | 26.9 | 28.4 | met, model |
+| ip1db: input 1 dB compression point | at least -27 dBm | -23.4 | -22.4 | -23.2 | met, model |
+| model_agreement: model against transistors, mixer output at 250 MHz | at most 1.0 dB | 0.44 | 0.50 | 0.41 | met, model and extracted LO core |
 | logic_bench: failed checks of the test port around the model | 0 | 0 | | | met, RTL and model |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | met, RTL in Icarus |
 | flow_routed: routing, DRC and antenna violations | 0 | 0 | | | met, routed test port |
@@ -45,15 +45,15 @@ The project's own rows:
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| vbc_max: largest forward HBT base-collector voltage | at most 0.4 V | 0.27 | 0.33 | 0.30 | met |
+| vbc_max: largest forward HBT base-collector voltage | at most 0.4 V | 0.27 | 0.33 | 0.28 | met |
 | channel_if_cm: IF output common mode in the channel run | 0.5 to 0.7 V | 0.60 | 0.55 | 0.64 | met |
-| lo_spur: rest at lo_p off the 20 GHz harmonics | at most -30 dB | -47.4 | -53.3 | -49.0 | met, extracted |
+| lo_spur: rest at lo_p off the 20 GHz harmonics | at most -30 dB | -47.4 | -52.1 | -50.3 | met, extracted |
 | trip_regulator, loamp_regulator: overshoot after a 20 uA load step | at most 10% | 0.8, 1.5 | 0.1, 1.0 | 1.6, 2.1 | met, extracted |
 | bias_startup_step, _fast, _slow: bias error 5 us after a vcc step, 1 us and 1 ms ramps | at most 2% | under 0.001 | under 0.001 | under 0.001 | met |
-| bias_ringing_step, _fast: dip below the settled bias current | at most 1% | under 0.001 | under 0.001 | under 0.001 | met |
+| bias_ringing_step, _fast: dip below the settled bias current | at most 1% | under 0.01 | under 0.02 | under 0.001 | met |
 | bias_startup_draw: start-up circuit current once running | at most 2 uA | 0.49 | 0.37 | 0.58 | met |
 | ifamp_startup_vcc_last: start-up error with vcc ramped last | at most 50 mV | 0.6 | 6.5 | 12.4 | met |
-| ifamp_startup_mismatch: start-up error, 10 samples at tt | at most 50 mV | 10.6 worst | | | met |
+| ifamp_startup_mismatch: start-up error, 10 samples at tt | at most 50 mV | 10.7 worst | | | met |
 | ifamp_vccramp: start-up error with a 1 ms vcc ramp | at most 50 mV | 4.7 | 1.1 | 15.9 | met |
 | ifamp_settle: error after 20 ms idle | at most 50 mV | 0.2 | 9.9 | 12.4 | met |
 | ifamp_recovery_gain: pilot gain change 50 us after an echo and a vcc step | within 1 dB | -0.37 | -0.22 | -0.32 | met |
@@ -129,7 +129,7 @@ vcc_ok is raised by the controller once both supplies are within 5%. The IF ampl
 
 ## Verification
 
-`signoff run signoff/sustrio.toml` runs every bench at tt, slow_cold and fast_hot, the rows with samples under fixed-seed mismatch at tt, and the benches without corners once, then the four planted faults. The whole run took 13 min 53 s of wall time and 41 CPU-minutes with `-j 4` on 8 cores, beside other runs on the remaining cores, and `signoff run signoff/lo_core.toml` (DRC, LVS, extraction, hrr2 and the layout fault) 21 s (runs of 2026-12-21). The times below are the wall time of each run, taken from its run folder, with one run a core.
+`signoff run signoff/sustrio.toml` runs every bench at tt, slow_cold and fast_hot, the rows with samples under fixed-seed mismatch at tt, and the benches without corners once, then the four planted faults. The whole run took 10 min 23 s of wall time and 39 CPU-minutes with `-j 6` on 8 cores, beside other runs on the remaining cores, and `signoff run signoff/lo_core.toml` (DRC, LVS, extraction, hrr2 and the layout fault) 21 s (runs of 2026-12-21). The times below are the wall time of each run, taken from its run folder, with one run a core.
 
 | bench | rows | what it runs | runs | longest run | all runs |
 |---|---|---|---|---|---|
