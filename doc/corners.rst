@@ -5,9 +5,9 @@ The locked corners (tt, slow_cold and fast_hot) join slow process with cold and 
 
 .. code-block:: none
 
-   make crossed JOBS=4
+   make crossed JOBS=2
 
-which runs ``signoff sim crossed/crossed.toml`` with the benches listed in the Makefile at the corners below, with no mismatch samples. ``crossed/crossed.toml`` includes the sign-off configuration and adds these corners, so that the locked corners stay as they are. The figures here come from the run of 2026-12-21 on the design as committed with this document (the tripler and the LO amplifier extracted from their layout, every other block as its schematic), and took 14 minutes of wall time and 56 CPU-minutes on four cores.
+which runs ``signoff sim crossed/crossed.toml`` with the benches listed in the Makefile at the corners below, with no mismatch samples. ``crossed/crossed.toml`` includes the sign-off configuration and adds these corners, so that the locked corners stay as they are. The figures here come from the run of 2026-12-21 on the design as committed with this document (the tripler and the LO amplifier extracted from their layout, every other block as its schematic, the model with its parameters from block runs at each crossing), and took 36 minutes of wall time and 69 CPU-minutes on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -58,9 +58,9 @@ which runs ``signoff sim crossed/crossed.toml`` with the benches listed in the M
      - 1.71, 1.14
      - 85
 
-Every row of the sign-off configuration that these benches print is met at every crossing, except ip1db at fast_wcs_cold (below). The mixer-output gain spans 9.3 to 18.9 dB over them, and 13.1 to 15.8 dB over the locked corners. It is lowest with slow transistors at 85 C, where the LNA's gain falls with the transistors' speed at 60 GHz although its currents follow the bias.
+Every row of the sign-off configuration that these benches print is met at every crossing. The mixer-output gain spans 8.6 to 19.4 dB over them, and 13.7 to 15.1 dB over the locked corners. It is lowest with slow transistors at 85 C, where the LNA's gain falls with the transistors' speed at 60 GHz although its currents follow the bias, and the mixer's flat current gives a little less gain than a constant-gm one would.
 
-The model bench joined these runs later. Its figures come from ``signoff sim crossed/crossed.toml model --samples 0 -j 2`` at the eight crossings (run of 2026-12-21, 6 minutes of wall time on two cores):
+The model bench takes its parameters from block runs at each crossing and gives:
 
 .. list-table::
    :header-rows: 1
@@ -69,31 +69,31 @@ The model bench joined these runs later. Its figures come from ``signoff sim cro
      - channel_cg (dB)
      - ip1db (dBm)
    * - slow_cold_high
-     - 26.634
-     - -23.075
+     - 27.216
+     - -22.532
    * - fast_hot_low
-     - 28.927
-     - -22.207
+     - 28.170
+     - -23.029
    * - slow_hot_low
-     - 23.168
-     - -18.993
+     - 22.487
+     - -19.590
    * - typical_cold_high
-     - 29.027
-     - -24.922
+     - 29.596
+     - -24.299
    * - slow_bcs_cold
-     - 24.875
-     - -21.726
+     - 25.428
+     - -20.963
    * - slow_bcs_hot
-     - 22.456
-     - -18.255
+     - 21.775
+     - -18.742
    * - fast_wcs_cold
-     - 32.289
-     - -27.678
+     - 32.856
+     - -26.912
    * - fast_wcs_hot
-     - 30.628
-     - -23.958
+     - 29.752
+     - -24.583
 
-channel_cg holds its 20 dB everywhere. ip1db misses its -27 dBm at fast_wcs_cold by 0.68 dB. There the LNA's gain to rfm is highest (9.58, or 19.6 dB, against 6.49 at tt), because its gain at 60 GHz rises with the transistors' speed, while the mixer's fitted input saturation voltage is lowest (0.199 V against 0.237 V at tt), because its constant-gm current and with it the degeneration voltage fall at -20 C. The mixer's input compresses first. This miss is open.
+channel_cg holds its 20 dB everywhere, and ip1db is lowest at fast_wcs_cold, 0.09 dB inside its -27 dBm. There the LNA's gain to rfm is highest (19.7 dB in the lna bench against 16.3 dB at tt), because its gain at 60 GHz rises with the transistors' speed, and the mixer's input compresses first. With a constant-gm current in the mixer's RF pair this crossing gave -27.68 dBm, because the pair's linear range fell with its current at -20 C, so the pair now takes a current flat over temperature (design review, D9).
 
 Channel
 -------
@@ -108,52 +108,52 @@ Channel
      - power (mW)
      - IF common mode (V)
    * - slow_cold_high
-     - 13.4
+     - 14.0
      - 1.340
-     - 0.240
-     - 36.2
+     - 0.251
+     - 37.7
      - 0.619
    * - fast_hot_low
-     - 15.6
+     - 14.9
      - 1.195
-     - 0.279
-     - 49.6
+     - 0.259
+     - 47.4
      - 0.576
    * - slow_hot_low
-     - 10.1
+     - 9.4
      - 1.163
-     - 0.176
-     - 38.4
+     - 0.154
+     - 37.0
      - 0.554
    * - typical_cold_high
-     - 15.7
+     - 16.2
      - 1.348
-     - 0.282
-     - 40.6
+     - 0.300
+     - 42.3
      - 0.618
    * - slow_bcs_cold
-     - 11.7
+     - 12.2
      - 1.196
-     - 0.329
-     - 36.9
+     - 0.330
+     - 38.4
      - 0.541
    * - slow_bcs_hot
-     - 9.3
+     - 8.6
      - 1.319
-     - 0.184
-     - 52.5
+     - 0.177
+     - 50.7
      - 0.629
    * - fast_wcs_cold
-     - 18.9
+     - 19.4
      - 1.328
-     - 0.309
-     - 38.6
+     - 0.329
+     - 40.2
      - 0.616
    * - fast_wcs_hot
-     - 17.3
+     - 16.5
      - 1.148
-     - 0.284
-     - 42.1
+     - 0.262
+     - 40.1
      - 0.574
 
 LO chain
@@ -175,45 +175,45 @@ The lochain bench runs the extracted tripler and LO amplifier, and the bias_loop
      - loamp_regulator (%)
    * - slow_cold_high
      - 40.2
-     - 44.3
-     - 0.186
-     - -52.9
+     - 44.4
+     - 0.187
+     - -51.6
      - 1.339
-     - 0.195
+     - 0.197
      - 0.8
      - 1.4
    * - fast_hot_low
-     - 40.1
-     - 40.7
-     - 0.150
-     - -49.7
+     - 39.8
+     - 40.4
+     - 0.145
+     - -51.1
      - 1.187
-     - 0.172
+     - 0.166
      - 0.7
      - 1.6
    * - slow_hot_low
-     - 38.6
-     - 40.3
-     - 0.123
-     - -56.4
+     - 38.8
+     - 40.5
+     - 0.126
+     - -56.9
      - 1.162
-     - 0.131
+     - 0.133
      - 0.1
      - 0.6
    * - typical_cold_high
-     - 40.1
-     - 46.2
-     - 0.198
-     - -46.6
+     - 40.3
+     - 46.3
+     - 0.202
+     - -46.1
      - 1.346
-     - 0.216
+     - 0.222
      - 1.3
      - 2.1
    * - slow_bcs_cold
-     - 39.9
-     - 43.4
-     - 0.156
-     - -48.0
+     - 40.0
+     - 43.5
+     - 0.158
+     - -47.4
      - 1.193
      - 0.327
      - 0.3
@@ -222,34 +222,34 @@ The lochain bench runs the extracted tripler and LO amplifier, and the bias_loop
      - 39.9
      - 40.4
      - 0.145
-     - -51.5
-     - 1.317
+     - -52.2
+     - 1.318
      - 0.151
      - 0.9
      - 1.6
    * - fast_wcs_cold
-     - 39.5
-     - 46.9
-     - 0.212
+     - 39.7
+     - 47.1
+     - 0.216
      - -47.5
-     - 1.327
-     - 0.237
+     - 1.328
+     - 0.243
      - 1.4
      - 2.0
    * - fast_wcs_hot
-     - 40.0
-     - 45.7
-     - 0.185
-     - -48.5
+     - 39.7
+     - 45.5
+     - 0.180
+     - -49.6
      - 1.147
-     - 0.201
+     - 0.194
      - 0.3
      - 0.8
 
 LNA and mixer
 -------------
 
-The lna bench's largest forward Vbc (up to 0.61 V at slow_bcs_cold) falls in its compression sweep, at drives that put about 0.3 V on rfm, far above the channel's operating level. In the channel runs above no HBT exceeds 0.33 V.
+The lna bench's largest forward Vbc (up to 0.67 V at slow_bcs_cold) falls in its compression sweep, at drives that put about 0.3 V on rfm, far above the channel's operating level. In the channel runs above no HBT exceeds 0.33 V.
 
 .. list-table::
    :header-rows: 1
@@ -262,61 +262,61 @@ The lna bench's largest forward Vbc (up to 0.61 V at slow_bcs_cold) falls in its
      - mixer gain (dB)
      - mixer Vbc at -27 dBm (V)
    * - slow_cold_high
-     - 15.2
+     - 15.4
      - -21.0
      - 5.12
-     - 0.179
-     - -1.90
-     - 0.275
+     - 0.183
+     - -1.49
+     - 0.288
    * - fast_hot_low
-     - 17.1
+     - 16.9
      - -19.7
      - 3.89
-     - 0.297
-     - -1.83
-     - 0.318
+     - 0.309
+     - -2.49
+     - 0.298
    * - slow_hot_low
-     - 12.7
+     - 12.5
      - -16.1
      - 5.77
-     - 0.216
-     - -2.32
-     - 0.241
+     - 0.229
+     - -2.90
+     - 0.232
    * - typical_cold_high
-     - 17.1
+     - 17.3
      - -17.1
      - 4.27
-     - 0.205
-     - -1.92
-     - 0.302
+     - 0.213
+     - -1.49
+     - 0.318
    * - slow_bcs_cold
-     - 14.0
+     - 14.1
      - -23.3
      - 5.25
-     - 0.188
-     - -2.42
-     - 0.323
+     - 0.191
+     - -2.04
+     - 0.383
    * - slow_bcs_hot
-     - 12.1
+     - 11.9
      - -16.6
      - 5.86
-     - 0.248
-     - -2.85
-     - 0.232
+     - 0.257
+     - -3.39
+     - 0.226
    * - fast_wcs_cold
-     - 19.6
+     - 19.7
      - -13.5
-     - 3.50
-     - 0.219
-     - -1.80
-     - 0.326
+     - 3.49
+     - 0.229
+     - -1.27
+     - 0.344
    * - fast_wcs_hot
-     - 18.2
+     - 18.0
      - -18.9
      - 3.81
-     - 0.275
-     - -1.49
-     - 0.331
+     - 0.286
+     - -2.19
+     - 0.309
 
 IF amplifier
 ------------
@@ -387,7 +387,7 @@ The recovery column is the larger change of the 2 MHz pilot gain after the echo 
      - 13.81
      - 65.6
      - 83.6
-     - 54.6
+     - 54.5
      - 5.9
      - 1.94
      - -0.20
@@ -436,12 +436,12 @@ Detector and bias
      - detector step (mV)
      - det low (V)
      - det high (V)
-     - constant-gm output (uA)
-     - flat output (uA)
+     - constant-gm output, ib_lna (uA)
+     - flat output, ib_trip (uA)
      - ib_if (uA)
      - start-up draw (uA)
    * - slow_cold_high
-     - 49.3
+     - 49.7
      - 0.706
      - 0.756
      - 76.4
@@ -449,15 +449,15 @@ Detector and bias
      - 15.3
      - 0.54
    * - fast_hot_low
-     - 50.7
+     - 50.4
      - 0.658
-     - 0.709
+     - 0.708
      - 132.7
      - 109.8
      - 26.6
      - 0.44
    * - slow_hot_low
-     - 45.6
+     - 45.3
      - 0.647
      - 0.693
      - 108.3
@@ -465,7 +465,7 @@ Detector and bias
      - 21.7
      - 0.33
    * - typical_cold_high
-     - 51.9
+     - 52.3
      - 0.712
      - 0.764
      - 84.1
@@ -473,7 +473,7 @@ Detector and bias
      - 16.8
      - 0.62
    * - slow_bcs_cold
-     - 46.8
+     - 47.2
      - 0.586
      - 0.635
      - 92.7
@@ -481,25 +481,25 @@ Detector and bias
      - 18.5
      - 0.37
    * - slow_bcs_hot
-     - 46.0
+     - 45.7
      - 0.756
      - 0.802
      - 131.9
-     - 111.2
+     - 111.3
      - 26.4
      - 0.45
    * - fast_wcs_cold
-     - 54.1
+     - 54.6
      - 0.720
-     - 0.774
+     - 0.775
      - 76.7
      - 90.9
      - 15.4
      - 0.72
    * - fast_wcs_hot
-     - 50.3
+     - 49.9
      - 0.663
-     - 0.714
+     - 0.713
      - 109.2
      - 89.7
      - 21.8
@@ -508,7 +508,7 @@ Detector and bias
 Test mode
 ---------
 
-The testmode bench runs the whole channel with the test port's RTL loading 1010_0011 after power-up, and reads the tester tone at the IF output and atest against det 0.1 ms later, with the LO off. These figures come from ``signoff sim crossed/crossed.toml testmode`` at the eight crossings (run of 2026-12-21, 3 min 25 s on one core), on the bench as committed with this document.
+The testmode bench runs the whole channel with the test port's RTL loading 1010_0011 after power-up, and reads the tester tone at the IF output and atest against det 0.1 ms later, with the LO off. Its figures at the eight crossings are:
 
 .. list-table::
    :header-rows: 1
@@ -521,7 +521,7 @@ The testmode bench runs the whole channel with the test port's RTL loading 1010_
      - sdo read-back
    * - slow_cold_high
      - -0.07
-     - -165.9
+     - -185.0
      - 0.678
      - 0.27
      - 163
@@ -533,7 +533,7 @@ The testmode bench runs the whole channel with the test port's RTL loading 1010_
      - 163
    * - slow_hot_low
      - -0.16
-     - -101.8
+     - -101.6
      - 0.623
      - 0.25
      - 163
@@ -545,13 +545,13 @@ The testmode bench runs the whole channel with the test port's RTL loading 1010_
      - 163
    * - slow_bcs_cold
      - -0.09
-     - -163.5
+     - -158.5
      - 0.558
      - 0.59
      - 163
    * - slow_bcs_hot
      - -0.15
-     - -103.1
+     - -103.2
      - 0.732
      - 0.16
      - 163
@@ -573,4 +573,4 @@ The read-back of 163 is 1010_0011, the word written before it.
 Before the repairs
 ------------------
 
-The review of the first landing found the mixer-output gain at 4.8 dB at slow process, 1.71 V and 85 C (V6). Runs at these crossings during the rework found two more rows failing while the locked corners passed: the CMFB phase margin at 34.7 degrees at slow_bcs_cold on the first landing (where the LNA's gain was also down to 8.8 dB at slow_hot_low), and HD3 at -51.9 dBc at fast_hot_low and -58.5 dBc at slow_hot_low once the new bias was in. With the new bias the mixer-output gain was 8.24 dB at slow_bcs_hot before the LNA's bias was mended. The causes and repairs are in the design failures, and the cases in the design review (V6, D4, D5, D8).
+The review of the first landing found the mixer-output gain at 4.8 dB at slow process, 1.71 V and 85 C (V6). Runs at these crossings during the rework found two more rows failing while the locked corners passed: the CMFB phase margin at 34.7 degrees at slow_bcs_cold on the first landing (where the LNA's gain was also down to 8.8 dB at slow_hot_low), and HD3 at -51.9 dBc at fast_hot_low and -58.5 dBc at slow_hot_low once the new bias was in. With the new bias the mixer-output gain was 8.24 dB at slow_bcs_hot before the LNA's bias was mended. The model bench, once it ran at the crossings, gave ip1db of -27.68 dBm at fast_wcs_cold while the mixer's RF pair took a constant-gm current. The causes and repairs are in the design failures, and the cases in the design review (V6, D4, D5, D8, D9).

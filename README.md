@@ -64,7 +64,7 @@ The project's own rows:
 | testmode_tone_gain: the same on the whole channel, set by the test port's RTL | -3 to 3 dB | -0.09 | -0.08 | -0.09 | met, extracted LO core |
 | testmode_atest: atest against det in test mode, 1 Mohm and 20 pF meter | at most 2 mV | 0.14 | 0.62 | 0.07 | met, extracted LO core |
 
-Every row that the benches of `make crossed` print also holds at the eight crossings of process, supply, temperature and passives that it runs, except ip1db at fast_wcs_cold (-27.7 dBm against at least -27 dBm), which is open. The mismatch samples, ifamp_vccramp and ifamp_settle are not run there. The mixer-output gain spans 9.3 to 18.9 dB over them, lowest with slow transistors, bcs passives and 85 C. The crossings, the command that ran them and their figures are in `doc/corners.rst`. The IF amplifier's input noise, its pseudo-resistance and a few other plan targets are not met, and stand with their figures in `signoff/pending`.
+Every row that the benches of `make crossed` print also holds at the eight crossings of process, supply, temperature and passives that it runs, ip1db by 0.09 dB at fast_wcs_cold. The mismatch samples, ifamp_vccramp, ifamp_settle, the agreement and the logic benches are not run there. The mixer-output gain spans 8.6 to 19.4 dB over them, lowest with slow transistors, bcs passives and 85 C. The crossings, the command that ran them and their figures are in `doc/corners.rst`. The IF amplifier's input noise, its pseudo-resistance and a few other plan targets are not met, and stand with their figures in `signoff/pending`.
 
 The drawn LO core (tripler above, LO amplifier below), from `make datasheet`:
 
@@ -81,7 +81,7 @@ make signoff    # every bench at every corner, on the extracted LO core
 make datasheet  # the datasheet's curves and figure table, from the last make signoff
 ```
 
-`make sim BENCH=lochain CORNER=slow_cold` runs one bench at one corner while designing. `make model` compiles the Verilog-A model and `make rtl` lints and compiles the test port. `make layout` draws the LO core into build/layout, and `signoff run signoff/lo_core.toml` checks it in DRC and LVS and runs its hrr2 row. `make crossed` runs the block benches and the channel at the crossings (about 10 minutes on 8 cores with `JOBS=7`). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, and `SIGNOFF OPEN` means that everything that failed is on the pending list.
+`make sim BENCH=lochain CORNER=slow_cold` runs one bench at one corner while designing. `make model` compiles the Verilog-A model and `make rtl` lints and compiles the test port. `make layout` draws the LO core into build/layout, and `signoff run signoff/lo_core.toml` checks it in DRC and LVS and runs its hrr2 row. `make crossed` runs the block benches, the channel and the model at the crossings (36 minutes with `JOBS=2`, 69 CPU-minutes). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, and `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Repository
 
