@@ -266,3 +266,6 @@ Every sclk edge clocked twice
 
 Outputs unknown after a reset held from time zero
    d_cosim sets the RTL's inputs to 0 before its processes wait on them, so a reset held low from time zero makes no falling edge and det_en and tone_en stayed unknown until the first edge of sen. The tester pulses rst_n after power-up, which is what the port's reset needs.
+
+Read-back written to a file
+   In the testmode deck's control block, the ``>`` of ``(sdo > vdd_if_v/2)`` was taken as an output redirection, so the first read-back came out as 97.8 and a file was written. The comparison uses ``gt``, and the read-back is 163 (1010_0011).
