@@ -81,10 +81,13 @@ ac lin 41 55e9 65e9
 let zin = v(rf_in) / ((1 - v(rf_in)) / 50)
 let g = db(v(rfm) / 0.5)
 let s11 = db((zin - 50) / (zin + 50))
+meas ac gain_57_db find g at=57.25e9
 meas ac gain_db find g at=60.25e9
+meas ac gain_64_db find g at=64e9
+meas ac gain_min_db min g from=57e9 to=64e9
+meas ac gain_max_db max g from=57e9 to=64e9
 meas ac s11_db find s11 at=60.25e9
-meas ac s11_worst_db max s11 from=59e9 to=61.5e9
-meas ac gain_min_db min g from=59e9 to=61.5e9
+meas ac s11_band_db max s11 from=57e9 to=64e9
 
 * noise figure against the source resistor's own noise
 * sparse solver on purpose: klu gives wrong .noise results

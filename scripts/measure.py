@@ -211,6 +211,31 @@ def channel(run_dir, raw_name, rf_hz, if_hz, window, source, outputs, supplies, 
     return figures, notes
 
 
+def saves(run_dir, nodes, currents):
+    """The channel decks' save lines: every HBT's terminals, one line a cell, then the nodes and
+    source currents that the figures read."""
+    run_dir = Path(run_dir)
+    texts = [(run_dir / name).read_text(errors="replace") for name in ("run.sp", "cells.spice")]
+    texts += _included(run_dir)
+    devices = hbts(*read_netlist(texts))
+    if not devices:
+        raise MeasureError("no HBT found in the netlist")
+    cells = {}
+    for path, *terminals in devices:
+        cell = path.rsplit(".", 1)[0] if "." in path else ""
+        cells.setdefault(cell, set()).update(node for node in terminals if node != "0")
+    seen = set()
+    lines = []
+    for group in [sorted(cells[cell]) for cell in sorted(cells)] + [nodes]:
+        fresh = [node for node in group if node not in seen]
+        seen.update(fresh)
+        if fresh:
+            lines.append("save " + " ".join(f"v({node})" for node in fresh))
+    if currents:
+        lines.append("save " + " ".join(f"i({name})" for name in currents))
+    return lines
+
+
 def _included(run_dir):
     """Project files that the deck includes, read from the project's root."""
     texts = []
@@ -238,9 +263,21 @@ def main(argv=None):
     bench.add_argument("--outputs", nargs=2, required=True, metavar=("POSITIVE", "NEGATIVE"))
     bench.add_argument("--supply", nargs=2, action="append", required=True, metavar=("SOURCE", "NODE"))
     bench.add_argument("--if-outputs", nargs=2, metavar=("POSITIVE", "NEGATIVE"))
+    listing = sub.add_parser("saves")
+    listing.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    listing.add_argument("--node", action="append", default=[])
+    listing.add_argument("--current", action="append", default=[])
     args = parser.parse_args(argv)
     if not args.dir:
         parser.error("no run folder: give --dir or set SIGNOFF_DIR")
+    if args.bench == "saves":
+        try:
+            lines = saves(args.dir, [name.lower() for name in args.node], [name.lower() for name in args.current])
+        except (MeasureError, OSError) as error:
+            print(f"measure: {error}", file=sys.stderr)
+            return 1
+        print("\n".join(lines))
+        return 0
     try:
         supplies = [(name.lower(), node.lower()) for name, node in args.supply]
         figures, notes = channel(args.dir, args.raw, args.rf_hz, args.if_hz, tuple(args.window),
