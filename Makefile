@@ -53,9 +53,11 @@ channel: netlists layout
 sim: netlists layout rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
-# crossings of process, supply and temperature, outside the locked corners
-CROSSED_CORNERS := slow_cold_high,fast_hot_low,slow_hot_low,typical_cold_high,slow_bcs_cold,slow_bcs_hot,fast_wcs_cold,fast_wcs_hot
-CROSSED_BENCHES := channel lochain bias_startup bias_loops lna mixer ifamp ifamp_loop ifamp_startup ifamp_recovery ifamp_servo ifamp_tone detector testmode model
+# crossings of the specified ranges, outside the locked corners: the channel at the band edges and
+# with the LO 3 dB low, each block's shortest bench (and the IF amplifier's distortion bench, sized at
+# slow process, 1.14 V and 85 C) and the model
+CROSSED_CORNERS := x01,x02,x03,x04,x05,x06,x07,x08,x09,x10,x11,x12,x13,x14,x15,x16
+CROSSED_BENCHES := channel channel_57 channel_64 channel_lo3 lochain bias_startup lna mixer ifamp_loop ifamp detector testmode model
 
 crossed: netlists layout model rtl
 	signoff sim crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 --out build/crossed $(if $(JOBS),-j $(JOBS))

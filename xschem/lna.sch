@@ -13,6 +13,8 @@ N -330 0 -330 30 {lab=in1}
 N -330 90 -330 200 {lab=vb}
 N -840 200 -260 200 {lab=vb}
 N -1400 200 -1120 200 {lab=bias}
+N -1340 200 -1340 310 {lab=bias}
+N -1340 370 -1340 400 {lab=gnd}
 N -1260 260 -1260 200 {lab=bias}
 N -1220 230 -1220 200 {lab=bias}
 N -1220 290 -1220 310 {lab=eb}
@@ -115,12 +117,13 @@ T {emitter bypass} 115 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -20 -130 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 0 -130 0 1 {name=l14 lab=gnd}
 T {cascode} -100 -180 0 0 0.2 0.2 {}
-C {coil.sym} 0 -280 0 0 {name=LT1 spiceprefix=X l=145p f0=60e9}
-T {interstage
-tank} -110 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 80 -280 0 0 {name=RD1 w=2e-6 l=0.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {damps the tank,
-sets the gain} 190 -300 0 0 0.2 0.2 {}
+C {coil.sym} 0 -280 0 0 {name=LT1 spiceprefix=X l=138p f0=60e9}
+T {interstage tank,
+centred above the band
+for slow hot HBTs} -230 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 80 -280 0 0 {name=RD1 w=2e-6 l=0.77e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {damps the tank to a
+loaded Q near 2} 190 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 260 -160 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 T {interstage
 wire} 165 -180 0 0 0.2 0.2 {}
@@ -146,12 +149,12 @@ near QR's density:
 C {sg13g2_pr/npn13G2.sym} 580 -130 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 600 -130 0 1 {name=l17 lab=gnd}
 T {cascode} 490 -190 0 0 0.2 0.2 {}
-C {coil.sym} 600 -280 0 0 {name=LT2 spiceprefix=X l=150p f0=60e9}
+C {coil.sym} 600 -280 0 0 {name=LT2 spiceprefix=X l=143p f0=60e9}
 T {output
 tank} 500 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 680 -280 0 0 {name=RD2 w=2e-6 l=1e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {damps the tank,
-sets the gain} 790 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 680 -280 0 0 {name=RD2 w=2e-6 l=1.1e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {damps the tank to a
+loaded Q near 3} 790 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 900 -160 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
 T {output wire} 915 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1020 -220 3 0 {name=COUT model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
@@ -161,25 +164,25 @@ T {cascode base
 bypass} 1215 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -1240 260 0 0 {name=QB model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -1220 260 0 1 {name=l18 lab=gnd}
-T {takes the bias
-pin's 100 uA} -1390 240 0 0 0.2 0.2 {}
+T {takes what RS
+leaves: 45 uA} -1320 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -1220 340 0 0 {name=RB w=1e-6 l=1e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {33 mV, short: keeps
-QM out of saturation} -1390 320 0 0 0.2 0.2 {}
+QM out of saturation} -1215 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -1100 260 0 0 {name=QM model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} -1080 260 0 1 {name=l19 lab=gnd}
-T {QM and RM: 200 uA at
+T {QM and RM: 90 uA at
 QB's density, the ratio
 set by Nx and RB/2} -1060 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -1080 340 0 0 {name=RM w=2e-6 l=1e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1060 -300 0 1 {name=MP1 l=0.5u w=20u ng=2 m=4 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8p ad=3.8p ps=41.36u pd=20.76u}
-C {sg13g2_pr/sg13_hv_pmos.sym} -780 -300 0 0 {name=MP2 l=0.5u w=20u ng=2 m=23 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} -780 -300 0 0 {name=MP2 l=0.5u w=20u ng=2 m=51 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8p ad=3.8p ps=41.36u pd=20.76u}
-T {4:23 mirror, 1.15 mA to QR;
-L = 0.5 um at 50 uA a unit
+T {4:51 mirror, 1.15 mA to QR;
+L = 0.5 um at 23 uA a unit
 holds vsg under 1 V at ss
 and -20 C: QM's collector
 stays at its base} -1000 -230 0 0 0.2 0.2 {}
@@ -196,3 +199,11 @@ plus Q1's 65 mV} -620 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -260 260 0 0 {name=CB model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 T {bias bypass, stops
 stage coupling} -245 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -1340 340 0 0 {name=RS w=0.5e-6 l=27.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {RS sinks 55 of the pin's
+100 uA at 27 C, a Vbe over
+14 kohm, and more when cold:
+the stages run at about half
+their typical current at -20 C,
+where fast HBTs give the most
+gain, and 1.6x at 85 C} -1660 250 0 0 0.2 0.2 {}
