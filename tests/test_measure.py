@@ -162,3 +162,22 @@ def test_command_line_exits_nonzero_without_a_run(tmp_path):
                          "--window", "2e-9", "10e-9", "--source", "rf_src", "--outputs", "a", "b",
                          "--supply", "vvcc", "vcc"])
     assert code == 1
+
+
+# save lines of the channel decks
+
+def test_saves_list_every_hbt_terminal_once(tmp_path):
+    (tmp_path / "run.sp").write_text("* test\n" + NETLIST + ".end\n")
+    (tmp_path / "cells.spice").write_text("* none\n")
+    lines = measure.saves(tmp_path, ["rf_src", "o1"], ["vvcc"])
+    saved = [word for line in lines for word in line.split()[1:]]
+    assert all(line.startswith("save ") for line in lines)
+    assert sorted(saved) == sorted(["v(o1)", "v(o2)", "v(x1.xp.in)", "v(x1.xp.ref)", "v(x1.e)", "v(x1.bias)",
+                                    "v(rf_src)", "i(vvcc)"])
+
+
+def test_saves_fail_without_hbts(tmp_path):
+    (tmp_path / "run.sp").write_text("* test\nr1 a 0 1k\n.end\n")
+    (tmp_path / "cells.spice").write_text("* none\n")
+    with pytest.raises(measure.MeasureError):
+        measure.saves(tmp_path, [], [])
