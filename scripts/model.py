@@ -233,7 +233,7 @@ class Corner:
         if left:
             raise ModelError(f"{name}: no value for {left[1]}")
         title, body = text.split("\n", 1)
-        body = re.sub(r"(?im)^(\s*\.include\s+)((?:spice|model)/\S+)", lambda m: m[1] + str(ROOT / m[2]), body)
+        body = re.sub(r"(?im)^(\s*\.include\s+)((?:spice|model|benches)/\S+)", lambda m: m[1] + str(ROOT / m[2]), body)
         lines = [title]
         if kit:
             lines += [f".include {self.header}", f".include {self.netlist}"]
