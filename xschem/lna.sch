@@ -120,7 +120,7 @@ T {cascode} -100 -180 0 0 0.2 0.2 {}
 C {coil.sym} 0 -280 0 0 {name=LT1 spiceprefix=X l=138p f0=60e9}
 T {interstage tank,
 centred above the band
-for slow hot HBTs} -230 -300 0 0 0.2 0.2 {}
+for slow hot HBTs} -350 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 80 -280 0 0 {name=RD1 w=2e-6 l=0.77e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {damps the tank to a
 loaded Q near 2} 190 -300 0 0 0.2 0.2 {}
