@@ -112,8 +112,11 @@ T {emitter coil:
 C {sg13g2_pr/rppd.sym} 0 230 0 0 {name=RE1 w=10e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {3x QR's area, RR/3:
 3x its current, 65 mV} -150 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 230 0 0 {name=CS1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-T {emitter bypass} 115 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 230 0 0 {name=CS1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+T {emitter bypass: a smaller one
+leaves the emitter capacitive
+near 12 GHz, a negative input
+resistance when hot} 115 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -20 -130 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 0 -130 0 1 {name=l14 lab=gnd}
 T {cascode} -100 -180 0 0 0.2 0.2 {}
@@ -121,7 +124,7 @@ C {coil.sym} 0 -280 0 0 {name=LT1 spiceprefix=X l=138p f0=60e9}
 T {interstage tank,
 centred above the band
 for slow hot HBTs} -350 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 80 -280 0 0 {name=RD1 w=2e-6 l=0.77e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 80 -280 0 0 {name=RD1 w=2e-6 l=0.82e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {damps the tank to a
 loaded Q near 2} 190 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 260 -160 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
