@@ -54,7 +54,7 @@ Stage currents not following the bias
 Gain spread over the crossings and the band (open)
    The LNA's gain to rfm (lna bench, .ac with the mixer as load) spanned 10.5 dB at 64 GHz with slow MOS, slow HBTs, bcs passives, 1.71 V and 85 C (x01) to 19.8 dB at 64 GHz with fast MOS, fast HBTs, wcs passives, 1.89 V and -20 C (x16). The mixer's own gain from rfm to ifm with 0.15 to 0.19 V of LO a side (a copy of the mixer bench driven at a set LO level) is -3.5 to -3.1 dB at x01 and -0.9 to -0.6 dB at x16, against -1.9 to -1.7 dB at tt, so the mixer-output gain would span about 7.6 to 19.4 dB with the LO held, against the window of 10 to 18.5 dB. At slow HBTs and 85 C the first stage runs near its peak fT at a Vce of 0.76 V, so its gain there follows its loads and hardly its current, while at fast HBTs and -20 C it follows its current.
    Attempts, each over all corners and crossings with the same .ac: raising RD1, RD2 or shortening LE2 moved both ends alike (spread 9.2 to 9.6 dB); a larger first stage (four emitters) or stage 2 (six) raised both ends; removing either cascode lowered x01; a larger replica base feed (RBR) that lets slow HBTs draw more current changed nothing, because x01 does not follow its current; tuning the tanks 8% higher lost about 1 dB everywhere to the coils' own loss. A resistor from the bias pin to ground that sinks 65% of the pin current (a Vbe over 12 kohm, so the stages run at 0.43 of typical at -20 C and 1.7 times at 85 C), with 30% less current, loads about 50% larger and the match and tanks retuned, brought the estimate to 9.7 to 18.8 dB, but the LNA's output 1 dB point fell to 0.13 V at x16 and 0.09 V at slow_cold, and the RF path at -27 dBm compressed 1.06 dB at x16 against 0.85 dB before, which would take ip1db under its row.
-   The LNA now keeps its typical currents and has RS sink 55% of the pin current at 27 C (a Vbe over 14 kohm), so the stages run at about half their typical current at -20 C and 1.6 times at 85 C, with the tanks tuned 5% higher (LT1 138 pH, LT2 143 pH) and RD1 and RD2 lengthened to 0.77 and 1.1 um to hold the gain (RD1 later 0.82 um, below). The RF path's compression at -27 dBm at x16 stays at 0.83 dB at 60.25 GHz and 0.96 dB at 64 GHz (0.85 and 0.95 dB before), measured before the bypass change. With the emitter bypass below, the LNA's gain spans 11.5 to 19.2 dB (spread 7.7 dB) and the estimated mixer-output gain about 8.6 to 18.9 dB, so the floor at x01 and the ceiling at x16 are still missed. The channel benches with today's LO, which is not yet held by a level loop, give 8.1 to 9.1 dB at x01 and 18.2 to 19.2 dB at x16 over the band (runs of 2026-12-21). Most of what is left comes with the passive corner at slow HBTs and 85 C, where both the LNA and the mixer follow their rppd loads (about 1 dB each from bcs to wcs), and with the mixer's spread of 2.7 dB at a held LO.
+   The LNA now keeps its typical currents and has RS sink 55% of the pin current at 27 C (a Vbe over 14 kohm), so the stages run at about half their typical current at -20 C and 1.6 times at 85 C, with the tanks tuned 5% higher (LT1 138 pH, LT2 143 pH) and RD1 and RD2 lengthened to 0.77 and 1.1 um to hold the gain (RD1 later 0.82 um, below). The RF path's compression at -27 dBm at x16 stays at 0.83 dB at 60.25 GHz and 0.96 dB at 64 GHz (0.85 and 0.95 dB before), measured before the bypass change. With the emitter bypass below, the LNA's gain spans 11.5 to 19.2 dB (spread 7.7 dB) and the estimated mixer-output gain about 8.6 to 18.9 dB, so the floor at x01 and the ceiling at x16 are still missed. The channel benches with today's LO, which is not yet held by a level loop, give 8.0 to 9.0 dB at x01 over the band, and 18.2 to 19.2 dB at x16 before the bypass change (runs of 2026-12-21). Most of what is left comes with the passive corner at slow HBTs and 85 C, where both the LNA and the mixer follow their rppd loads (about 1 dB each from bcs to wcs), and with the mixer's spread of 2.7 dB at a held LO.
 
 Negative input resistance near 12 GHz
    With the stages at 1.6 times their typical current at 85 C, the input's reflection from 50 ohm rose to +0.015 dB near 12.6 GHz at ss MOS, fast HBTs, wcs passives and 85 C (x07, x08; .ac of the lna bench from 1 to 250 GHz), against -0.013 dB before. The 26 x 26 um emitter bypass left Q1's emitter capacitive there, and capacitive degeneration gives a negative input resistance. Fixed with a 40 x 40 um bypass, which brings the worst reflection to -0.08 dB, and RD1 lengthened to 0.82 um to restore the 0.3 dB of gain that it cost.
