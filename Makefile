@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/home
 CONFIG := signoff/sustrio.toml
 
-LEAVES := lna tripler lo_amp mixer ota ifamp_fb ifamp detector test_switch bias
+LEAVES := lna tripler lo_amp mixer ota ifamp_fb ifamp detector test_switch bias lo_loop
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LAYOUT := build/layout/tripler.gds build/layout/lo_amp.gds
 LOADS := build/subckt/mixer.spice build/subckt/detector.spice build/subckt/bias.spice

@@ -11,7 +11,10 @@ vif vdd_if 0 {vdd_if}
 rsrc_p lo_in_p 0 50
 rsrc_n lo_in_n 0 50
 
-xchain lo_in_p lo_in_n lo_p lo_n vcc 0 ib_trip ib_loamp lo_chain
+xchain lo_in_p lo_in_n lo_p lo_n vcc 0 ib_trip loamp_ctl lo_chain
+
+* the level loop sees no lo here and holds the lo amplifier's bias at its top, as in the product
+xloop det ib_loamp loamp_ctl vcc vdd_if 0 lo_loop
 
 * lo port loads as in the channel
 xwire_lo_p lo_p 0 cparasitic C=10f

@@ -39,6 +39,8 @@ cload_n if_n 0 2p
 * operating point lands in the all-off state, which the precharge rules out on silicon; the
 * if_cm_v row shows that the amplifier is in its working state during the run
 .ic v(xdut.xifamp.gp)={vdd_if/2-0.04} v(xdut.xifamp.gn)={vdd_if/2-0.04} v(if_p)={vdd_if/2} v(if_n)={vdd_if/2}
+* the lo level loop starts near its level at tt
+.ic v(xdut.xloop.int)=0.5 v(xdut.xloop.o1)=0.7 v(xdut.xloop.zero)=0.7
 
 .control
 set num_threads=1

@@ -9,9 +9,10 @@ xlna rf_in rfm vcc gnd ib_lna lna
 xmixer rfm lo_p lo_n ifm_p ifm_n vcc gnd ib_mix mixer
 xifamp ifm_p ifm_n tone_in if_p if_n vcc_ok vdd_if gnd ib_if ifamp
 
-* lo path
-xlo lo_in_p lo_in_n lo_p lo_n vcc gnd ib_trip ib_loamp lo_chain
+* lo path, its level held by the loop from det to the lo amplifier's bias
+xlo lo_in_p lo_in_n lo_p lo_n vcc gnd ib_trip loamp_ctl lo_chain
 xdetector lo_p lo_n det vcc gnd ib_det detector
+xloop det ib_loamp loamp_ctl vcc vdd_if gnd lo_loop
 
 * test access, off after reset
 xdet_switch det atest det_en vdd_if gnd test_switch
