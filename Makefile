@@ -6,7 +6,7 @@ CONFIG := signoff/sustrio.toml
 LEAVES := lna tripler lo_amp mixer ota ifamp_fb ifamp detector test_switch bias lo_loop
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LAYOUT := build/layout/tripler.gds build/layout/lo_amp.gds
-LOADS := build/subckt/mixer.spice build/subckt/detector.spice build/subckt/bias.spice
+LOADS := build/subckt/mixer.spice build/subckt/detector.spice build/subckt/bias.spice build/subckt/lo_loop.spice
 MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 PYTHON_EXE ?= python3
 

@@ -1,6 +1,6 @@
 lo chain at 19.08 GHz, the 57.25 GHz band edge: tripler and lo amplifier with their level loop, into the mixer and detector
 
-.param lo_hz = 19.08e9
+.param lo_hz = 19.08e9 lo_emf = 0.6325
 .include benches/lochain.inc
 
 .end

@@ -105,6 +105,21 @@ Coupling asymmetry from a neighbouring capacitor
 Split pair changed the LO level
    Splitting the pair devices into single-emitter instances for layout moved lo_p at tt from 0.205 to 0.208 V, and from 0.184 to 0.176 V at slow_cold, because the model's capacitances scale with the emitter count to a power below one (the substrate junction as (Nx/4)^0.8). The split is what is drawn, so it is kept.
 
+LO level over the band and the corners
+   With coils of 60 pH the tanks sat high in the band at typical capacitance, and with the bias fixed the LO at the mixer ran from 0.110 V at 57.25 GHz to 0.240 V at 64 GHz at tt (lochain bench at 19.08, 20 and 21.33 GHz). The capacitor corner moves both tanks by about 5%, and over the crossings the level spread from 0.054 V (fast MOS, slow HBTs, wcs passives, 1.71 V, 85 C, 64 GHz) to 0.436 V (slow MOS, fast HBTs, bcs passives, 1.89 V, -20 C, 64 GHz). The coils are now 60 pH for the tripler's loads and 62 pH for the LO amplifier's tank, which balances the weak band edge of the wcs and bcs corners, and the level loop sets the LO amplifier's bias.
+
+Lower Q of the LO tanks
+   A 600 ohm resistor across each 60 GHz tank lowered the weak points with the strong ones: 0.054 to 0.037 V at 64 GHz at the weakest crossing, 0.107 to 0.060 V at 57.25 GHz at the slow hot crossing with bcs passives, and 0.246 to 0.111 V at tt (open loop, coils of 62 and 64 pH). The weak points lack gain, not bandwidth, so no resistor was added.
+
+Level loop's integrator without gain
+   The first integrator, one lv NMOS pair on a resistor tail with a PMOS mirror, had a DC gain of about 25 with its output near 0.9 V, where the control stage needed it, so det sat 15 mV off its reference (about 30 mV of LO). A second stage (PMOS on a 70 kohm load) with the capacitor from its output to the first stage's output makes a Miller integrator with a gain of about 300. Its first PMOS was 40 um by 2 um, whose gate held the first stage's output to 8 mV/ns, and it is now 4 um by 0.5 um.
+
+Level loop ringing
+   With a 60 fF integrator capacitor and the control mirror 80 um wide, det overshot a 14 mV pull-in by about a quarter (lochain at tt, 19.08 GHz): the mirror's gate, the LO amplifier's base feed and the second stage put poles near 75, 130 and 160 MHz under a 40 MHz crossover. The mirror is now 40 um wide and a 40 kohm resistor in series with a 50 fF capacitor adds a zero, which settles the pull-in within about 12 ns.
+
+Loop range at the band edges
+   The loop moves the LO amplifier's base bias, whose tail current does not fall below what the lo3 peaks rectify into it, and whose input Vbc limits the top. At 64 GHz the LO stays at 0.256 V at fast_hot with no control current left, and reaches 0.151 V at slow_cold with 9% of the control to spare and a forward Vbc of 0.391 V (lochain_high, coils of 60 and 62 pH, control up to 330 uA). At 57.25 GHz fast_hot keeps 13% to spare. A tripler tail of 2.2 um in place of 2.6 um was tried for the weak crossings (below). Open: the range needs a control that reaches the tripler's current or an LO amplifier tail that follows its pin current.
+
 Detector
 --------
 

@@ -89,6 +89,8 @@ Tuning
 
 Both tanks were retuned in their capacitors, in schematic and layout, with the extracted wiring in place of the estimated wire loads, which no longer sit in lo_chain. The tripler's load capacitor XC4 went from 5 to 4.1 um a side, which keeps lo_p at its nominal level at tt. The lo_amp's 3.2 um capacitor across the tank became two capacitors of 4.55 um a side to gnd, for the stability reason above.
 
+The coils, which sit in lo_chain, are 60 pH for the tripler's loads and 62 pH for the LO amplifier's tank, so that at typical capacitance the loads lie near 61 GHz and the tank near 60 GHz, and each capacitor corner moves them towards one band edge. The LO level loop (lo_loop, outside the drawn core) sets the current into the lo_amp's bias pin, and the drawn cells are unchanged by it.
+
 Wiring capacitance of the tank and pair nets from ``signoff extract signoff/lo_core.toml tripler lo_amp`` (run of 2026-12-21), in fF:
 
 .. list-table::
@@ -130,7 +132,7 @@ The 0.4 fF between lo3_p and lo3_n comes from XC4, whose bottom plate (Metal5, l
 Verification
 ------------
 
-``signoff/lo_core.toml`` is a configuration of kind analog that lists tripler and lo_amp, repeats the corners of the channel's specification and holds the hrr2 row on the lochain bench. The lochain bench's mixer, detector and bias are not drawn and are given as plain subcircuits made from their schematics (``build/subckt``, by ``make netlists``). ``signoff/sustrio.toml`` gives both cells their layout, so that every bench of the channel simulates their extracted netlists (capacitance only).
+``signoff/lo_core.toml`` is a configuration of kind analog that lists tripler and lo_amp, repeats the corners of the channel's specification and holds the hrr2 row on the lochain bench. The lochain bench's mixer, detector, bias and level loop are not drawn and are given as plain subcircuits made from their schematics (``build/subckt``, by ``make netlists``). ``signoff/sustrio.toml`` gives both cells their layout, so that every bench of the channel simulates their extracted netlists (capacitance only).
 
 ``signoff run signoff/lo_core.toml`` (run of 2026-12-21, on the design as committed with this document) ends in SIGNOFF PASS:
 

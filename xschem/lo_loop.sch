@@ -165,8 +165,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 240 30 0 0 {name=XM8 l=0.5u w=10u ng=1 m=2 model=
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
 C {lab_pin.sym} 260 30 0 1 {name=l21 lab=gnd}
-C {sg13g2_pr/rppd.sym} 260 120 0 0 {name=XR8 w=1e-6 l=9e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {2.4 kohm: 0 to 250 uA} 280 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 120 0 0 {name=XR8 w=1e-6 l=6.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {1.8 kohm: 0 to 330 uA} 280 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 -60 0 0 {name=XM9 l=0.5u w=10u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
@@ -182,7 +182,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
 C {lab_pin.sym} 380 -400 0 0 {name=l25 lab=pull}
 C {lab_pin.sym} 420 -400 0 1 {name=l26 lab=vcc}
-T {250 uA at 1.71 V} 440 -480 0 0 0.2 0.2 {}
+T {330 uA at 1.71 V} 440 -480 0 0 0.2 0.2 {}
 C {lab_wire.sym} -1480 160 0 1 {name=l30 lab=rd}
 C {lab_wire.sym} -1280 -220 0 0 {name=l31 lab=rep_hold}
 C {lab_wire.sym} -1280 160 0 1 {name=l32 lab=rb}
