@@ -144,21 +144,21 @@ Verification
      - time
    * - drc, the kit's KLayout decks on one thread each
      - no violation in either cell
-     - 6 s
+     - 17 s
    * - lvs
      - both cells match their schematics
      - under 1 s
    * - pex
      - 157.7 fF (tripler) and 114.6 fF (lo_amp) of wiring
      - under 1 s
-   * - spec, hrr2 at least 25 dB
-     - 40.1 (tt), 39.8 (slow_cold), 40.2 (fast_hot) dB
-     - 8 s
+   * - spec, hrr2 at least 25 dB, lochain with the level loop closed (24 ns a run)
+     - 39.7 (tt), 39.2 (slow_cold), 40.6 (fast_hot) dB
+     - 357 s on two cores
    * - faults, the planted off-by-one in the pair placement
      - caught by lvs
-     - 2 s
+     - 5 s
 
-The lochain bench on the extracted cells in ``signoff run signoff/sustrio.toml`` (run of 2026-12-21):
+The lochain bench on the extracted cells, with the level loop closed, in the same run of ``signoff run signoff/lo_core.toml``:
 
 .. list-table::
    :header-rows: 1
@@ -170,30 +170,24 @@ The lochain bench on the extracted cells in ``signoff run signoff/sustrio.toml``
      - lo3_p (V peak)
      - largest Vce (V)
    * - tt
-     - 40.14
-     - 45.53
-     - 0.186
+     - 39.71
+     - 46.49
+     - 0.171
      - 0.144
-     - 1.251
+     - 1.257
    * - slow_cold
-     - 39.79
-     - 44.08
-     - 0.169
-     - 0.128
-     - 1.184
+     - 39.22
+     - 44.25
+     - 0.163
+     - 0.129
+     - 1.183
    * - fast_hot
-     - 40.18
-     - 40.48
-     - 0.162
+     - 40.60
+     - 40.97
+     - 0.177
      - 0.125
      - 1.346
-   * - tt, 20 mismatch samples
-     - 39.04 worst
-     - 44.37 worst
-     - 0.146 to 0.212
-     -
-     - 1.383 worst
 
-The figures at the eight crossings of process, supply and temperature are in the crossed-corner runs (``doc/corners.rst``). hrr2 stays between 38.6 and 40.2 dB there, and lo_p spans 0.123 V (slow, 1.71 V, 85 C) to 0.212 V (fast transistors, wcs passives, 1.89 V, -20 C).
+The 20 mismatch samples of hrr2_mismatch and the crossed corners were not run again with the loop for this table. The band edges and the crossings with the loop are in the design failures (LO chain).
 
 Magic extracts no inductance and, here, no wire resistance, so the leads from the pins to the coils and the straps of the pairs carry capacitance only in simulation.

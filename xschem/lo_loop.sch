@@ -16,9 +16,7 @@ N -1700 100 -1520 100 {lab=ib}
 N -1480 130 -1480 160 {lab=rd}
 N -1480 220 -1480 400 {lab=gnd}
 N -1280 -330 -1280 -600 {lab=vcc}
-N -1160 -330 -1160 -600 {lab=vcc}
 N -1280 -270 -1280 -220 {lab=rep_hold}
-N -1160 -270 -1160 -220 {lab=rep_hold}
 N -1280 -220 -1160 -220 {lab=rep_hold}
 N -1280 -220 -1280 70 {lab=rep_hold}
 N -1280 130 -1280 160 {lab=rb}
@@ -91,11 +89,9 @@ C {sg13g2_pr/rppd.sym} -1480 190 0 0 {name=XR1 w=1e-6 l=3.6e-6 model=rppd body=g
 C {sg13g2_pr/npn13G2.sym} -1300 -300 0 0 {name=XQ2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -1320 -300 0 0 {name=l3 lab=vcc}
 C {lab_pin.sym} -1280 -300 0 1 {name=l4 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} -1180 -300 0 0 {name=XQ3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -1200 -300 0 0 {name=l5 lab=vcc}
-C {lab_pin.sym} -1160 -300 0 1 {name=l6 lab=gnd}
-T {two followers with their bases at vcc,} -1560 -420 0 0 0.2 0.2 {}
-T {as the detector's on lo_p and lo_n at no LO} -1560 -395 0 0 0.2 0.2 {}
+T {one follower for the detector's two, at twice their density:} -1560 -445 0 0 0.2 0.2 {}
+T {its Vbe, Vt ln 2 above theirs, follows the detector's loss} -1560 -420 0 0 0.2 0.2 {}
+T {at the LO peaks, which grows with temperature} -1560 -395 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -1300 100 0 0 {name=XQ4 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -1320 100 0 0 {name=l7 lab=ib}
 C {lab_pin.sym} -1280 100 0 1 {name=l8 lab=gnd}
@@ -109,7 +105,7 @@ T {its filter} -1040 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -980 100 0 0 {name=XQ5 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -1000 100 0 0 {name=l9 lab=ib}
 C {lab_pin.sym} -960 100 0 1 {name=l10 lab=gnd}
-C {sg13g2_pr/rppd.sym} -960 190 0 0 {name=XR5 w=1e-6 l=6.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -960 190 0 0 {name=XR5 w=1e-6 l=5.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {step current: a flat current into the} -940 150 0 0 0.2 0.2 {}
 T {divider sets the LO level, 0.17 V peak} -940 175 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -980 -400 0 0 {name=XM1 l=1u w=10u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X
