@@ -48,11 +48,13 @@ set num_threads=1
 save v(xdut.xbias.net2) v(xdut.xbias.net4) v(xdut.xbias.net5) v(xdut.xbias.pg) v(xdut.xbias.vb) v(xdut.xbias.vcasc)
 save v(vcc) v(xdut.ib_det) v(xdut.lo_n) v(xdut.lo_p) v(xdut.xdetector.hold) v(xdut.xdetector.mirror_emitter) v(xdut.xdetector.replica_emitter)
 save v(xdut.ib_lna) v(xdut.xlna.b1) v(xdut.xlna.b2) v(xdut.xlna.c1) v(xdut.xlna.c2) v(xdut.xlna.e1) v(xdut.xlna.e2) v(xdut.xlna.eb) v(xdut.xlna.net1) v(xdut.xlna.net2) v(xdut.xlna.net3) v(xdut.xlna.net4) v(xdut.xlna.o1) v(xdut.xlna.o2) v(xdut.xlna.vb)
-save v(xdut.ib_loamp) v(xdut.xlo.xamp.base_bias) v(xdut.xlo.xamp.base_n) v(xdut.xlo.xamp.base_p) v(xdut.xlo.xamp.cascode_n) v(xdut.xlo.xamp.cascode_p) v(xdut.xlo.xamp.mirror_emitter) v(xdut.xlo.xamp.replica_emitter) v(xdut.xlo.xamp.shift) v(xdut.xlo.xamp.tail)
+save v(xdut.loamp_ctl) v(xdut.xlo.xamp.base_bias) v(xdut.xlo.xamp.base_n) v(xdut.xlo.xamp.base_p) v(xdut.xlo.xamp.cascode_n) v(xdut.xlo.xamp.cascode_p) v(xdut.xlo.xamp.mirror_emitter) v(xdut.xlo.xamp.replica_emitter) v(xdut.xlo.xamp.shift) v(xdut.xlo.xamp.tail)
 save v(xdut.ib_trip) v(xdut.xlo.lo3_n) v(xdut.xlo.lo3_p) v(xdut.xlo.tail_top) v(xdut.xlo.xtrip.base_n) v(xdut.xlo.xtrip.base_p) v(xdut.xlo.xtrip.mirror_emitter) v(xdut.xlo.xtrip.pair_bias) v(xdut.xlo.xtrip.regulator) v(xdut.xlo.xtrip.replica_emitter) v(xdut.xlo.xtrip.shift)
+save v(xdut.ib_loamp) v(xdut.xloop.rb) v(xdut.xloop.rd) v(xdut.xloop.rep_hold) v(xdut.xloop.rs) v(xdut.xloop.step)
 save v(xdut.ib_mix) v(xdut.ifm_n) v(xdut.ifm_p) v(xdut.rfm) v(xdut.xmixer.d1) v(xdut.xmixer.d2) v(xdut.xmixer.eb) v(xdut.xmixer.quad_bias) v(xdut.xmixer.quad_emitter) v(xdut.xmixer.quad_n) v(xdut.xmixer.quad_p) v(xdut.xmixer.quad_sink) v(xdut.xmixer.rfb) v(xdut.xmixer.x1) v(xdut.xmixer.x2)
 save v(rf_src) v(if_p) v(if_n) v(vdd_if)
 save i(vvcc) i(vvdd_if)
+save v(xdut.det) v(xdut.xloop.int)
 
 tran 0.5p 10n 0 0.5p
 set filetype=binary
