@@ -13,7 +13,7 @@ set num_threads=1
 save det xloop.ref
 tran 0.5p 40n 0 0.5p
 
-* det follows the lo level; its ripple at 120 GHz is under a tenth of the step
+* det follows the lo level
 meas tran det_before avg v(det) from=14n to=16n > /dev/null
 meas tran ref_before avg v(xloop.ref) from=14n to=16n > /dev/null
 meas tran det_after avg v(det) from=37n to=40n > /dev/null

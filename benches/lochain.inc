@@ -97,8 +97,8 @@ end
 let lo_amp = (h3_lo_p + h3_lo_n) / 2
 let lo3_amp = (h3_lo3_p + h3_lo3_n) / 2
 
-* loop state: det against its reference, and the control left to spare, the current into the lo
-* amplifier's bias against the one that the integrator's top allows (the operating point without lo)
+* loop state: det against its reference, and the control left to spare, the share of the largest
+* control current (the operating point without lo, with the integrator at its top) not in use
 unlet det_level ref_level src_level
 meas tran det_level avg v(det) from=$&t_from to=$&t_to > /dev/null
 meas tran ref_level avg v(xloop.ref) from=$&t_from to=$&t_to > /dev/null
@@ -107,7 +107,7 @@ let loop_error_mv = 1000 * (det_level - ref_level)
 unlet chain_current
 meas tran chain_current avg i(vcc_chain) from=$&t_from to=$&t_to > /dev/null
 let chain_ma = -1000 * chain_current
-let spare_pct = 100 * ($src_top / src_level - 1)
+let spare_pct = 100 * (1 - src_level / $src_top)
 
 * lines at lo_p that are no harmonic of 20 GHz: what is left after the first twelve harmonics are
 * taken out, relative to the 60 GHz line. An oscillation of the tanks' common mode shows here

@@ -121,7 +121,7 @@ LO level set point with temperature
    With a replica of two followers at the detector's own density, the closed loop held 0.164 V at slow_cold and 0.192 V at 85 C with slow transistors and bcs passives, against 0.175 V at tt (lochain at 20 GHz). The detector's followers conduct at the LO peaks, and what they lose there grows with temperature. The replica is now one follower for the detector's two, whose Vbe then sits Vt ln 2 above theirs and takes part of that slope, and the step current rose by a fifth to keep the level at tt (0.171 V).
 
 Loop range at the band edges
-   The loop moves the LO amplifier's base bias, whose tail current does not fall below what the lo3 peaks rectify into it, and whose input Vbc limits the top. At 64 GHz the LO stays at 0.256 V at fast_hot with no control current left, and reaches 0.151 V at slow_cold with 9% of the control to spare and a forward Vbc of 0.391 V (lochain_high, coils of 60 and 62 pH, control up to 330 uA). At the crossing with fast MOS, slow HBTs, wcs passives, 1.71 V and 85 C it reaches 0.103 V at 64 GHz with the control at its top, and at the slow hot crossing with bcs passives 0.129 V at 57.25 GHz. Three attempts: the coils (62 and 64 pH, then 60 and 62 pH) trade one band edge against the other; a lower Q (above) takes the weak points down too; a tripler tail of 2.2 um in place of 2.6 um, for more lo3, gave 0.116 V at 64 GHz at the weakest crossing with the control at its top and a forward Vbc of 0.381 V, and was not kept. Open: the range needs a control that also reaches the tripler's current (its pair bias then moves its Vce) or an LO amplifier tail that follows its pin current below the rectified level, both changes to the drawn cells.
+   The loop moves the LO amplifier's base bias, whose tail current does not fall below what the lo3 peaks rectify into it, and whose input Vbc limits the top. At 64 GHz the LO stays at 0.256 V at fast_hot with no control current left, and reaches 0.151 V at slow_cold with 9% of the control's range to spare and a forward Vbc of 0.391 V (lochain_high, coils of 60 and 62 pH, control up to 330 uA). At the crossing with fast MOS, slow HBTs, wcs passives, 1.71 V and 85 C it reaches 0.103 V at 64 GHz with the control at its top, and at the slow hot crossing with bcs passives 0.129 V at 57.25 GHz. Three attempts: the coils (62 and 64 pH, then 60 and 62 pH) trade one band edge against the other; a lower Q (above) takes the weak points down too; a tripler tail of 2.2 um in place of 2.6 um, for more lo3, gave 0.116 V at 64 GHz at the weakest crossing with the control at its top and a forward Vbc of 0.381 V, and was not kept. Open: the range needs a control that also reaches the tripler's current (its pair bias then moves its Vce) or an LO amplifier tail that follows its pin current below the rectified level, both changes to the drawn cells.
 
 Detector
 --------
