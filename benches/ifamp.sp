@@ -5,10 +5,9 @@ ifamp third harmonic at 2 MHz and gain
 * pseudo-resistor midpoints are otherwise floating. It is far above every impedance in the loop.
 .option rshunt=1e13
 
-* supplies and bias
-* both supplies ramp up in 1 us, so the run starts with the power-on precharge
-vdd vdd_if 0 pwl(0 0 1u {vdd_if})
-vcc vcc 0 pwl(0 0 1u {vdd})
+* supplies and bias, the amplifier in operation with vcc_ok high
+vdd vdd_if 0 {vdd_if}
+vcc vcc 0 {vdd}
 * bias cell, other outputs into 0.85 V
 xbias ib_lna ib_trip ib_loamp ib_mix ib_det ibias vcc vdd_if 0 bias
 vlna ib_lna 0 0.85
@@ -19,9 +18,9 @@ vdet ib_det 0 0.85
 rok vdd_if vcc_ok 1k
 
 * mixer output: 60 ohm a side from vcc less 0.1 V
-vmix mix 0 pwl(0 0 1u {vdd-0.1})
-vsp sp mix dc 0 sin(0 43m 2e6 12u 0 0)
-vsn sn mix dc 0 sin(0 43m 2e6 12u 0 180)
+vmix mix 0 {vdd-0.1}
+vsp sp mix dc 0 sin(0 43m 2e6 2u 0 0)
+vsn sn mix dc 0 sin(0 43m 2e6 2u 0 180)
 rmp sp ifm_p 60
 rmn sn ifm_n 60
 
@@ -36,13 +35,32 @@ rload if_p if_n 10k
 cloadp if_p 0 2p
 cloadn if_n 0 2p
 
+* gate level where the amplifier settles, found as in the ifamp_loop bench: a choke holds the gate
+* common mode at vhold, and the dc sweep finds the level where it carries nothing
+egate gate_cm 0 value={(v(xamp.gp) + v(xamp.gn)) / 2}
+vhold hold_src 0 dc {vdd_if / 2}
+vsense hold_src hold_mid 0
+lhold hold_mid gate_cm 1g
+fholdp 0 xamp.gp vsense 0.5
+fholdn 0 xamp.gn vsense 0.5
+.nodeset v(xamp.xnet.pr1)=0.6 v(xamp.xnet.pr2)=0.6
+
 .control
 set num_threads=1
 
-save if_p if_n ifm_p ifm_n
+save if_p if_n ifm_p ifm_n xamp.gp xamp.gn vsense#branch
+dc vhold 0.3 0.9 0.002
+meas dc gate_level when vsense#branch=0 cross=1
+alter @vhold[dc] = $&gate_level
+echo "gate_cm_v = $&gate_level"
 
-* 2 MHz at 0.8 Vpp differential output, DFT over ten whole cycles after the precharge
-tran 1n 20u 14u 1n
+* the choke drops to 100 H for the transients, as in the model's block run of the amplifier: at
+* 1 GH its branch at the first time steps stands past double precision. 100 H is still open at 2 MHz
+* next to the gate impedance, and it carries only common mode.
+alter lhold = 100
+
+* 2 MHz at 0.8 Vpp differential output from the settled state, DFT over ten whole cycles
+tran 1n 10u 4u 1n
 let vo = v(if_p) - v(if_n)
 let vi = v(ifm_p) - v(ifm_n)
 let w1 = 2 * pi * 2e6
@@ -52,14 +70,14 @@ let oc3 = vo * cos(3 * w1 * time)
 let os3 = vo * sin(3 * w1 * time)
 let ic1 = vi * cos(w1 * time)
 let is1 = vi * sin(w1 * time)
-meas tran ioc1 integ oc1 from=15u to=20u
-meas tran ios1 integ os1 from=15u to=20u
-meas tran ioc3 integ oc3 from=15u to=20u
-meas tran ios3 integ os3 from=15u to=20u
-meas tran iic1 integ ic1 from=15u to=20u
-meas tran iis1 integ is1 from=15u to=20u
-meas tran vomax max vo from=15u to=20u
-meas tran vomin min vo from=15u to=20u
+meas tran ioc1 integ oc1 from=5u to=10u
+meas tran ios1 integ os1 from=5u to=10u
+meas tran ioc3 integ oc3 from=5u to=10u
+meas tran ios3 integ os3 from=5u to=10u
+meas tran iic1 integ ic1 from=5u to=10u
+meas tran iis1 integ is1 from=5u to=10u
+meas tran vomax max vo from=5u to=10u
+meas tran vomin min vo from=5u to=10u
 let out1 = sqrt(ioc1^2 + ios1^2)
 let out3 = sqrt(ioc3^2 + ios3^2)
 let in1 = sqrt(iic1^2 + iis1^2)
@@ -71,9 +89,9 @@ echo "gain_db = $&gain"
 echo "out_vpp = $&vpp"
 
 * 20 MHz at small signal, twenty whole cycles
-alter @vsp[sin] = [ 0 4m 20e6 12u 0 0 ]
-alter @vsn[sin] = [ 0 4m 20e6 12u 0 180 ]
-tran 0.5n 16u 14u 0.5n
+alter @vsp[sin] = [ 0 4m 20e6 2u 0 0 ]
+alter @vsn[sin] = [ 0 4m 20e6 2u 0 180 ]
+tran 0.5n 6u 4u 0.5n
 let vo = v(if_p) - v(if_n)
 let vi = v(ifm_p) - v(ifm_n)
 let w20 = 2 * pi * 20e6
@@ -81,10 +99,10 @@ let oc = vo * cos(w20 * time)
 let os = vo * sin(w20 * time)
 let ic = vi * cos(w20 * time)
 let is = vi * sin(w20 * time)
-meas tran toc integ oc from=15u to=16u
-meas tran tos integ os from=15u to=16u
-meas tran tic integ ic from=15u to=16u
-meas tran tis integ is from=15u to=16u
+meas tran toc integ oc from=5u to=6u
+meas tran tos integ os from=5u to=6u
+meas tran tic integ ic from=5u to=6u
+meas tran tis integ is from=5u to=6u
 let gain20 = 20 * log10(sqrt(toc^2 + tos^2) / sqrt(tic^2 + tis^2))
 echo "gain20_db = $&gain20"
 .endc

@@ -43,17 +43,69 @@ rload fb_p fb_n 10k
 cloadp fb_p 0 2p
 cloadn fb_n 0 2p
 
-* input bias held at refl, where the gate servo settles
-* the pseudo-resistors cannot fix the inputs in an operating point against gate leakage, so ideal
-* 1 GH chokes hold them at refl. Above 1 kHz they are open next to the pseudo-resistors.
-lbp xnet.refl gp 1g
-lbn xnet.refl gn 1g
+* input bias at the gate level where the amplifier settles. The pseudo-resistors cannot fix the
+* gates in an operating point against gate leakage, so ideal 1 GH chokes hold them at the servo's
+* target tap plus an offset, and the control section searches the offset at which the chokes carry
+* nothing, which is the amplifier's own settled state. Above 1 kHz the chokes are open next to the
+* pseudo-resistors.
+erefl refl_copy 0 xnet.refl 0 1
+vhold hold refl_copy dc 0
+lbp hold gp 1g
+lbn hold gn 1g
 .nodeset v(xnet.pr1)=0.6 v(xnet.pr2)=0.6
 
 .control
 set num_threads=1
-save oa_p oa_n fb_p fb_n cm_in cm_out vprp#branch vprn#branch vprc#branch
+save oa_p oa_n fb_p fb_n cm_in cm_out vprp#branch vprn#branch vprc#branch gp gn xnet.refl vhold#branch
+save @n.xota.xxm5.nsg13_lv_nmos[vds] @n.xota.xxm5.nsg13_lv_nmos[vdss]
+
+* settled gate level: secant steps on the offset, each at most 50 mV, until the chokes' current
+* crosses zero
 op
+set offset_last = 0
+set current_last = "$&i(vhold)"
+set offset_now = 0.02
+foreach step 1 2 3 4 5 6 7 8 9 10
+  let change = abs($offset_now - $offset_last)
+  if change < 1e-6
+    break
+  end
+  alter @vhold[dc] = $offset_now
+  op
+  let current_now = i(vhold)
+  let slope = (current_now - $current_last) / ($offset_now - $offset_last)
+  let move = -current_now / slope
+  if move > 0.05
+    let move = 0.05
+  end
+  if move < -0.05
+    let move = -0.05
+  end
+  let offset_next = $offset_now + move
+  set offset_last = $offset_now
+  set current_last = "$&current_now"
+  set offset_now = "$&offset_next"
+end
+alter @vhold[dc] = $offset_now
+op
+let hold_pa = 1e12 * i(vhold)
+let gate_cm = (v(gp) + v(gn)) / 2
+let refl = v(xnet.refl)
+echo "gate_cm_v = $&gate_cm"
+echo "servo_target_v = $&refl"
+echo "hold_current_pa = $&hold_pa"
+
+* input pair tail sink against its saturation voltage
+let tail_vds = @n.xota.xxm5.nsg13_lv_nmos[vds]
+let tail_vdsat = @n.xota.xxm5.nsg13_lv_nmos[vdss]
+let tail_margin = 1000 * (tail_vds - tail_vdsat)
+echo "tail_vds_v = $&tail_vds"
+echo "tail_vdsat_v = $&tail_vdsat"
+echo "tail_margin_mv = $&tail_margin"
+
+* the loop gain runs at the settled level; the search's plots go first, so that the four ac
+* plots are ac1 to ac4
+destroy all
 
 * differential: voltage then current injection
 ac dec 40 1e3 1e10

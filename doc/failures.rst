@@ -120,6 +120,9 @@ Meter behind the test switch unsettled
 Detector step with the LO port tuned to gnd
    Once the detector bench's stand-in for the LO port was tuned to gnd on each side, as the LO amplifier is since its oscillation was mended, the step read at atest fell to 38.3 mV at slow_cold against 40 mV (44.4 at tt). The followers draw their current at the LO peaks of both sides, a common-mode current at twice the LO frequency, and the common-mode impedance of the port, now capacitive there, lowers the peaks they hold: the hold node moved by 74 mV for the 100 mV step, against 99 mV with the tuning across the port. The divider now takes 0.66 of the hold node in place of 0.59, since the bias change left det at 0.53 to 0.74 V. The step is 46.8 mV at slow_cold and at least 45.6 mV at every crossing (detector bench).
 
+Detector bench time spent on the meter
+   The detector bench ran 60 ns a level so that the 20 pF meter could settle through the switch, 318 CPU-seconds at tt, and at that time det still carried a dip of 2.6 mV left by the meter charging from det's level without LO. Each level now runs 6 ns on its own with the meter started at its settled level (det from trim runs with the switch open, less the meter's current across det's output resistance and the switch's on-resistance from operating points), 77 CPU-seconds at tt. det itself still drifts by about 0.5 mV a level over 60 ns, so the step reads 51.4 mV at tt against 50.4 mV before and 52.5 mV after 60 ns with the meter settled.
+
 IF amplifier
 ------------
 
@@ -236,6 +239,12 @@ Planted capacitor swap not simulated to a figure
 
 IF amplifier transient stopped at three crossings
    At typical_cold_high, fast_wcs_cold and fast_wcs_hot the IF amplifier block run's transient stopped at its first step, after "The temperature limiting function received NaN", with a step too small at the bias cell's pg node. gmin from 1e-12 to 1e-16, trap, a smaller first step and tighter tolerances stopped the same way. The bias cell was not the cause: with its HBTs' self-heating off the run still stopped there. The cause is the 1 GH choke that holds the gates' common mode. At the first steps of some 10 fs its branch stands near 1e23 ohm in the matrix, far past double precision, and the Newton steps go wrong wherever the error lands. With the choke at 100 kH the run still stopped at two of the three crossings, at 10 kH and below it ran, and the drive figures agree to 1e-5 from 10 H to 10 kH. The choke now drops to 100 H for the transient only, after the operating point and the .ac runs, where it is a short or unchanged. The earlier stops of a second transient after a reset and of the faulted run at fast_hot fit the same cause. With the choke dropped, the default gmin gives the same figures at all eleven corners as gmin at 1e-15, so the start-up disturbance at fast_hot that 1e-15 had covered came from the choke too, and the run no longer sets gmin. A supply ramp from zero, as in the product's benches, was not used: the choke stays in the transient all the same, and with the precharge released the ramp would leave the gates' common mode to the pseudo-resistors for far longer than the run. The NaN message also comes from the first Newton steps of the operating point at every corner, which gmin stepping recovers.
+
+Compression fitted through one drive
+   The tanh of the LNA and of the mixer was fitted through one drive of 0.2 V at rfm, far past the 1 dB point, so the model's ip1db rested on the wave's shape there. Each tanh is now fitted by least squares over drives of -30, -27, -24 and -21 dBm in the mixer block run, and the IF amplifier's over its three drives.
+
+Cascaded tanh compressing too little
+   With the drives fitted, the model's mixer-output gain still fell only 0.30 and 0.88 dB at -27 and -23 dBm at tt against 0.41 and 1.05 dB on transistors, although the two fitted tanhs gave 0.41 and 1.01 dB when worked out for a sine. The LNA model's output carried the third harmonic of its own compression, and the mixer's tanh compresses such a flattened wave less than a sine. The transistor LNA's tank removes it. The LNA model now drives rfm through a tank of Q = 3 at 60.25 GHz, and the model falls 0.41 and 0.99 dB (model channel at tt).
 
 Test switch leaking when off
    The first switch model turned on along a tanh about vdd_if/2, which left it about 1% on at en = 0, so the tone reached the IF output at -15 dB with tone_en low, where the transistor switch gives -71 dB or less. The model now turns on about the midpoint of the transistor switch's own turn-on and is exactly off at en = 0.

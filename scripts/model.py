@@ -24,6 +24,9 @@ IF_HZ = 250e6
 CHANNEL_IF_HZ = 20e6
 RF_DBM = -40.0
 LO_DBM = 0.0
+FIT_DBM = (-30.0, -27.0, -24.0, -21.0)
+AGREEMENT_DBM = (-27.0, -23.0)
+CHANNEL_WINDOW = (2e-9, 6e-9)
 
 
 class ModelError(Exception):
@@ -48,40 +51,56 @@ def tanh_fundamental(amplitude, v_sat):
     return 2 * float(np.mean(wave * np.cos(theta)))
 
 
-def fit_tanh_saturation(linear, compressed):
-    """v_sat of a tanh whose fundamental is compressed from a linear peak to a compressed peak."""
-    if not (linear > 0 and compressed > 0):
-        raise ModelError(f"compression fit needs positive amplitudes, got {linear:g} and {compressed:g}")
-    ratio = compressed / linear
-    if not ratio < 1:
-        raise ModelError(f"no compression to fit: output {compressed:g} against a linear {linear:g}")
-    if ratio <= 2 / math.pi * 1.0001:
-        raise ModelError(f"compression ratio {ratio:.4f} lies beyond what a tanh can give")
-    low, high = math.log(linear) - 12, math.log(linear) + 12
-    for _ in range(100):
-        middle = (low + high) / 2
-        if tanh_fundamental(linear, math.exp(middle)) / linear < ratio:
-            low = middle
-        else:
-            high = middle
-    return math.exp((low + high) / 2)
+def compression_db(linear, v_sat):
+    return -20 * math.log10(tanh_fundamental(linear, v_sat) / linear)
 
 
-def nearest_1db(points):
-    """The (linear, compressed) pair whose compression lies nearest 1 dB, among those that show at
-    least 0.05 dB; the largest drive where none does."""
+def fit_tanh_points(points, block):
+    """v_sat of the tanh whose compression in dB fits (linear, compressed) peaks best in least squares.
+    Where no point shows 0.02 dB the tanh is left linear, at 100 times the largest drive."""
     if not points:
-        raise ModelError("no compression points")
-    best = None
+        raise ModelError(f"{block}: no compression points")
     for linear, compressed in points:
-        if not (linear > 0 and compressed > 0):
-            raise ModelError(f"compression point {linear:g}, {compressed:g} is not positive")
-        loss = -20 * math.log10(compressed / linear)
-        if loss >= 0.05 and (best is None or abs(loss - 1) < abs(best[0] - 1)):
-            best = (loss, linear, compressed)
-    if best is None:
-        return max(points)
-    return best[1], best[2]
+        if not (linear > 0 and compressed > 0 and math.isfinite(linear) and math.isfinite(compressed)):
+            raise ModelError(f"{block}: compression point {linear:g}, {compressed:g} is not positive")
+    measured = [(linear, -20 * math.log10(compressed / linear)) for linear, compressed in points]
+    if max(loss for _, loss in measured) < 0.02:
+        print(f"note: {block} shows no compression up to {max(points)[0]:.4g} V, its tanh is left linear")
+        return 100 * max(points)[0]
+
+    def cost(log_v):
+        return sum((compression_db(linear, math.exp(log_v)) - loss) ** 2 for linear, loss in measured)
+
+    # coarse grid, then a golden-section search inside the best cell
+    low = math.log(min(linear for linear, _ in points)) - 4
+    high = math.log(max(linear for linear, _ in points)) + 6
+    grid = np.linspace(low, high, 121)
+    costs = [cost(value) for value in grid]
+    best = int(np.argmin(costs))
+    left, right = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        inner_left = right - ratio * (right - left)
+        inner_right = left + ratio * (right - left)
+        if cost(inner_left) < cost(inner_right):
+            right = inner_right
+        else:
+            left = inner_left
+    return math.exp((left + right) / 2)
+
+
+def worst_difference(model, transistor):
+    """Largest |model - transistor| over matching keys, with its key."""
+    if not model or set(model) != set(transistor):
+        raise ModelError(f"model drives {sorted(model)} against transistor drives {sorted(transistor)}")
+    worst = None
+    for key in sorted(model):
+        difference = abs(model[key] - transistor[key])
+        if not math.isfinite(difference):
+            raise ModelError(f"difference at {key} is {difference}")
+        if worst is None or difference > worst[0]:
+            worst = (difference, key)
+    return worst
 
 
 def fit_switching_voltage(ratio, amplitude_high, amplitude_low):
@@ -298,19 +317,30 @@ def lochain_block(corner):
 def mixer_block(corner, lo):
     rf_emf = emf_of_dbm(RF_DBM)
     c_load = 1e-12
-    figures = corner.run(BLOCK_DECKS / "mixer.sp", "block_mixer", {
+    names = [f"d{index}" for index in range(1, len(FIT_DBM) + 1)]
+    scales = [10 ** ((power - RF_DBM) / 20) for power in FIT_DBM]
+    deck = (BLOCK_DECKS / "mixer.sp").read_text()
+    deck = deck.replace("{{drive_names}}", " ".join(names))
+    deck = deck.replace("{{drive_scales}}", " ".join(f"{scale:.8g}" for scale in scales))
+    deck = deck.replace("{{run_numbers}}", " ".join(str(run) for run in range(1, len(names) + 3)))
+    figures = corner.run(deck, "block_mixer", {
         "rf_emf": rf_emf, "rf_scale": 1, "lo_amp_p": lo["amp_p"], "lo_amp_n": lo["amp_n"], "lo_phase_p": 0,
-        "lo_phase_n": lo["phase_n"], "lo_dc": lo["dc"], "lo_scale": 1, "c_load": c_load, "rfm_large": 0.2})
+        "lo_phase_n": lo["phase_n"], "lo_dc": lo["dc"], "lo_scale": 1, "c_load": c_load})
     where = "mixer block run"
-    small_if, small_rf, half_if, half_rf, large_if, large_rf, large_scale, drop = need(
-        figures, "small_if_v", "small_rfm_v", "half_if_v", "half_rfm_v", "large_if_v", "large_rfm_v",
-        "large_scale", "load_drop_v", where=where)
+    small_if, small_rf, small_in, half_if, half_rf, drop = need(
+        figures, "small_if_v", "small_rfm_v", "small_rf_in_v", "half_if_v", "half_rfm_v", "load_drop_v",
+        where=where)
+    drive_if = need(figures, *[f"{name}_if_v" for name in names], where=where)
+    drive_rf = need(figures, *[f"{name}_rfm_v" for name in names], where=where)
     z_re, z_im, z_low = need(figures, "mixer_zout_re", "mixer_zout_im", "mixer_zout_low_re", where=where)
 
-    # lna: gain over emf / 2 in the transient, compression from the large drive
-    lna_gain = small_rf / (rf_emf / 2)
-    lna_linear = lna_gain * rf_emf * large_scale / 2
-    lna_v_sat = saturation_or_linear(lna_linear, large_rf, "lna")
+    # lna: input resistance from the rf_in swing against the 50 ohm source, gain referred to rf_in,
+    # compression fitted over the drives with the input taken as linear
+    if not 0 < small_in < rf_emf:
+        raise ModelError(f"{where}: rf_in amplitude {small_in:g} V against an EMF of {rf_emf:g} V")
+    lna_r_in = SOURCE_OHM * small_in / (rf_emf - small_in)
+    lna_gain = small_rf / small_in
+    lna_v_sat = fit_tanh_points([(small_rf * scale, out) for scale, out in zip(scales, drive_rf)], "lna")
     lna_z = complex(*need(figures, "lna_zout_re", "lna_zout_im", where=where))
 
     # mixer: output pole, switching from the two lo levels, gain scaled to the open-circuit output
@@ -326,24 +356,19 @@ def mixer_block(corner, lo):
     lo_high = lo["amp_p"] + lo["amp_n"]
     v_lo = fit_switching_voltage(cg_small / cg_half, lo_high, lo_high / 2)
     gain = 2 * cg_small * load_loss / tanh_fundamental(lo_high / v_lo, 1.0)
-    cg_large = large_if / large_rf
-    mixer_v_sat = saturation_or_linear(large_rf, large_rf * cg_large / cg_small, "mixer")
+
+    # mixer compression: its own gain at each drive against the small-signal gain, over the rfm level
+    mixer_v_sat = fit_tanh_points([(rf, out / cg_small) for rf, out in zip(drive_rf, drive_if)], "mixer")
     params = {
-        "lna_r_in": SOURCE_OHM, "lna_gain": lna_gain, "lna_v_sat": lna_v_sat, "lna_r_out": lna_z.real,
+        "lna_r_in": lna_r_in, "lna_gain": lna_gain, "lna_v_sat": lna_v_sat, "lna_r_out": lna_z.real,
         "mix_gain": gain, "mix_v_lo": v_lo, "mix_v_sat": mixer_v_sat, "mix_v_drop": drop,
         "mix_r_out": r_out, "mix_c_out": c_out,
     }
     lna_curve = (figures.series("lna_ac_f"), figures.series("lna_ac_re") + 1j * figures.series("lna_ac_im"))
-    return params, {"cg_small": cg_small, "lna_curve": lna_curve, "r_out": r_out, "drop": drop}
-
-
-def saturation_or_linear(linear, compressed, block):
-    """tanh saturation from one compressed point. Where the drive shows no compression the tanh is
-    left linear over the range, at 100 times the drive."""
-    if compressed >= linear * 10 ** (-0.01 / 20):
-        print(f"note: {block} shows no compression at {linear:.4g} V, its tanh is left linear")
-        return 100 * linear
-    return fit_tanh_saturation(linear, compressed)
+    compression = [(power, 20 * math.log10(rf / (small_rf * scale)), 20 * math.log10(out / rf / cg_small))
+                   for power, scale, rf, out in zip(FIT_DBM, scales, drive_rf, drive_if)]
+    return params, {"cg_small": cg_small, "lna_curve": lna_curve, "r_out": r_out, "drop": drop,
+                    "compression": compression}
 
 
 def ifamp_block(corner, mixer):
@@ -372,8 +397,7 @@ def ifamp_block(corner, mixer):
     for level in (1, 2, 3):
         drive, out = need(figures, f"drive{level}_in_v", f"drive{level}_out_v", where=where)
         points.append((gain20 * drive, out))
-    linear, out = nearest_1db(points)
-    v_sat = saturation_or_linear(linear, out, "if amplifier")
+    v_sat = fit_tanh_points(points, "if amplifier")
     params = {
         "if_c_in": c_in, "if_c_tone": c_tone, "if_gain": sign * gain, "if_tone_gain": tone_gain,
         "if_f_low": f_low, "if_f_pole1": f_pole1, "if_f_pole2": f_pole2, "if_v_sat": v_sat,
@@ -435,11 +459,13 @@ def model_osdi():
     return paths
 
 
-def model_channel(corner, params, name, rf_hz, if_hz, cycles, emfs):
-    """The model channel at each RF EMF: IF peaks at the output and at the mixer output."""
-    start = 2e-9 if if_hz * 2e-9 < 1 else 0
-    start = math.ceil(start * if_hz) / if_hz
-    stop = start + cycles / if_hz
+def model_channel(corner, params, name, rf_hz, if_hz, window, emfs):
+    """The model channel at each RF EMF: IF peaks at the output and at the mixer output, over a window of
+    whole IF cycles."""
+    start, stop = window
+    cycles = (stop - start) * if_hz
+    if not (0 <= start < stop and abs(cycles - round(cycles)) < 1e-6 and round(cycles) >= 1):
+        raise ModelError(f"{name}: window {start:g} to {stop:g} s holds no whole cycles of {if_hz:g} Hz")
     values = dict(params, vdd=corner.vdd, vdd_if=corner.vdd_if, rf_emf=emfs[0], rf_hz=rf_hz,
                   lo_emf=emf_of_dbm(LO_DBM), if_hz=if_hz, start=start, stop=stop)
     deck = (BLOCK_DECKS / "channel_model.sp").read_text().replace(
@@ -489,16 +515,25 @@ def command_model(corner):
     params, blocks = fit_model(corner)
     write_params(corner, params)
 
-    # gain at 20 MHz and compression: transients of the model channel, one 20 MHz cycle after 50 ns
-    powers = [RF_DBM, -32.0, -29.0, -27.0, -25.0, -23.0, -21.0, -19.0, -17.0, -15.0]
-    emfs = [emf_of_dbm(power) for power in powers]
+    # gain at 20 MHz and compression: transients of the model channel, one 20 MHz cycle after 20 ns,
+    # which the upper poles have long settled by. The higher drives run only where the lower ones
+    # leave the 1 dB point beyond them.
     rf_hz = LO_HZ * 3 + CHANNEL_IF_HZ
-    outputs, _ = model_channel(corner, params, "model_channel", rf_hz, CHANNEL_IF_HZ, 1, emfs)
-    gains = [20 * math.log10(out / (emf / 2)) for out, emf in zip(outputs, emfs)]
+    window = (20e-9, 20e-9 + 1 / CHANNEL_IF_HZ)
+    powers, peaks, gains = [], [], []
+    for part, chunk in enumerate(([RF_DBM, -29.0, -27.0, -25.0, -23.0, -21.0], [-19.0, -17.0, -15.0])):
+        emfs = [emf_of_dbm(power) for power in chunk]
+        outputs, _ = model_channel(corner, params, f"model_channel_{part + 1}", rf_hz, CHANNEL_IF_HZ, window,
+                                   emfs)
+        powers += chunk
+        peaks += [float(out) for out in outputs]
+        gains += [20 * math.log10(out / (emf / 2)) for out, emf in zip(outputs, emfs)]
+        if gains[0] - gains[-1] >= 1:
+            break
     channel_cg = gains[0]
     ip1db = compression_point(powers, gains)
     write_csv(corner.dir / "compression.csv", ["rf_dbm", "if_out_v_peak", "gain_db"],
-              [(power, float(out), gain) for power, out, gain in zip(powers, outputs, gains)])
+              list(zip(powers, peaks, gains)))
 
     # gain over the if band: the 20 MHz transient figure moved along the if amplifier model's .ac,
     # since the mixer and lna are flat over 100 kHz to 20 MHz
@@ -523,6 +558,9 @@ def command_model(corner):
     write_csv(corner.dir / "conversion_gain_rf.csv", ["rf_hz", "gain_db"],
               [(float(f), float(g - lna_at_rf + channel_cg)) for f, g in zip(rf_frequency, lna_db)])
 
+    write_csv(corner.dir / "block_compression.csv", ["rf_dbm", "lna_db", "mixer_db"],
+              blocks["mixer"]["compression"])
+
     lo = blocks["lo"]
     write_csv(corner.dir / "lo_harmonics.csv", ["side", "harmonic", "frequency_hz", "level_v", "level_dbc"],
               [(side, k, k * LO_HZ, level, 20 * math.log10(level / lo["harmonics"][side][3]))
@@ -532,34 +570,90 @@ def command_model(corner):
     print(f"ip1db_dbm = {ip1db:.3f}")
     print(f"channel_100k_db = {at_100k:.4f}")
     print(f"channel_band_min_db = {float(band[inside].min()):.4f}")
+    print(f"lna_r_in_ohm = {params['lna_r_in']:.2f}")
+
+
+def inline_benches(text, root=ROOT):
+    """The deck with every .include of a file under benches/ replaced by that file's text."""
+    def body(match):
+        path = root / match[2]
+        if not path.is_file():
+            raise ModelError(f"included bench file {match[2]} not found")
+        return re.sub(r"(?im)^\.end\s*$", "", path.read_text())
+    return re.sub(r"(?im)^(\s*\.include\s+)['\"]?(benches/[^'\"\s]+)['\"]?\s*$", body, text)
+
+
+def channel_deck(text, rf_dbm, stop):
+    """The channel bench's text, its bench includes inline, driven at rf_dbm, saving only the rf source
+    and the mixer output, stopped at stop. The drive is the rf_dbm of its .param line, or else the
+    amplitude of its vrf line."""
+    param = re.compile(r"(?im)^(\.param\b[^\n]*\brf_dbm\s*=\s*)(-?[\d.]+(?:e-?\d+)?)")
+    source = re.compile(r"(?im)^(vrf\s+\S+\s+\S+[^\n]*?\bsin\s*\(\s*\S+\s+)(\S+)")
+    if len(param.findall(text)) == 1:
+        text = param.sub(lambda match: match[1] + f"{rf_dbm:g}", text)
+    elif len(source.findall(text)) == 1:
+        text = source.sub(lambda match: match[1] + f"{emf_of_dbm(rf_dbm):.8g}", text)
+    else:
+        raise ModelError("channel bench: no single rf_dbm parameter or vrf sine to set the drive")
+    control = re.compile(r"(?ims)^\.control\b.*?^\.endc\b[^\n]*\n?")
+    if len(control.findall(text)) != 1:
+        raise ModelError("channel bench: no single control section")
+    own = ("\n".join([".control", "set num_threads=1", "save rf_src xdut.ifm_p xdut.ifm_n",
+                      f"tran 0.5p {stop:g} 0 0.5p", "set filetype=binary", "write channel.raw", ".endc"]) + "\n")
+    return control.sub(lambda match: own, text)
+
+
+def transistor_mixer_gains(corner):
+    """Gain to the mixer output at 250 MHz of the transistor channel at -40 dBm and at each agreement drive."""
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import measure
+
+    text = inline_benches((ROOT / "benches" / "channel.sp").read_text())
+    start, stop = CHANNEL_WINDOW
+    gains = {}
+    for power in (RF_DBM,) + AGREEMENT_DBM:
+        name = f"channel_{-power:g}dbm"
+        corner.run(channel_deck(text, power, stop), name)
+        try:
+            vectors = measure.read_raw(corner.dir / name / "channel.raw")
+            time = vectors["time"]
+            emf = abs(measure.tone(time, vectors["v(rf_src)"], RF_HZ, start, stop))
+            output = vectors["v(xdut.ifm_p)"] - vectors["v(xdut.ifm_n)"]
+            intermediate = abs(measure.tone(time, output, IF_HZ, start, stop))
+        except (measure.MeasureError, KeyError) as error:
+            raise ModelError(f"{name}: {error}")
+        if not emf > 0 or not intermediate > 0:
+            raise ModelError(f"{name}: rf EMF {emf:g} V, mixer output {intermediate:g} V")
+        if abs(dbm_of_emf(emf) - power) > 0.01:
+            raise ModelError(f"{name}: the source made {dbm_of_emf(emf):.3f} dBm against {power:g} dBm")
+        gains[power] = 20 * math.log10(intermediate / (emf / 2))
+    return gains
 
 
 def command_agreement(corner):
     params, _ = fit_model(corner)
     write_params(corner, params)
 
-    # model: mixer output at a 250 MHz if, eight cycles after 2 ns as in the channel bench
-    emf = emf_of_dbm(RF_DBM)
-    _, mixer = model_channel(corner, params, "model_channel", RF_HZ, IF_HZ, 2, [emf])
-    model_cg = 20 * math.log10(mixer[0] / (emf / 2))
+    # model: mixer output at a 250 MHz if over the window of the transistor runs, which ends at 6 ns
+    powers = (RF_DBM,) + AGREEMENT_DBM
+    emfs = [emf_of_dbm(power) for power in powers]
+    _, mixer = model_channel(corner, params, "model_channel", RF_HZ, IF_HZ, CHANNEL_WINDOW, emfs)
+    model_gains = {power: 20 * math.log10(out / (emf / 2)) for power, out, emf in zip(powers, mixer, emfs)}
 
-    # transistors: the channel bench and its measurement, every cell from the netlist
-    folder = corner.dir / "channel"
-    corner.run(ROOT / "benches" / "channel.sp", "channel")
-    (folder / "cells.spice").write_text(corner.netlist.read_text())
-    result = subprocess.run(
-        [sys.executable, str(ROOT / "scripts" / "measure.py"), "channel", "--dir", str(folder),
-         "--rf-hz", f"{RF_HZ:g}", "--if-hz", f"{IF_HZ:g}", "--window", "2e-9", "10e-9", "--source", "rf_src",
-         "--outputs", "xdut.ifm_p", "xdut.ifm_n", "--supply", "vvcc", "vcc", "--supply", "vvdd_if", "vdd_if"],
-        cwd=ROOT, capture_output=True, text=True)
-    (folder / "measure.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise ModelError(f"measure.py failed on the channel run: {result.stderr.strip()}")
-    (transistor_cg,) = need(figures_of(result.stdout), "cg_mixer_db", where="channel measurement")
+    transistor_gains = transistor_mixer_gains(corner)
+    model_drop = {power: model_gains[RF_DBM] - model_gains[power] for power in AGREEMENT_DBM}
+    transistor_drop = {power: transistor_gains[RF_DBM] - transistor_gains[power] for power in AGREEMENT_DBM}
+    worst, at = worst_difference(model_drop, transistor_drop)
 
-    print(f"model_cg_db = {model_cg:.4f}")
-    print(f"transistor_cg_db = {transistor_cg:.4f}")
-    print(f"error_db = {abs(model_cg - transistor_cg):.4f}")
+    print(f"model_cg_db = {model_gains[RF_DBM]:.4f}")
+    print(f"transistor_cg_db = {transistor_gains[RF_DBM]:.4f}")
+    print(f"error_db = {abs(model_gains[RF_DBM] - transistor_gains[RF_DBM]):.4f}")
+    for power in AGREEMENT_DBM:
+        label = f"{-power:g}dbm"
+        print(f"model_drop_{label}_db = {model_drop[power]:.4f}")
+        print(f"transistor_drop_{label}_db = {transistor_drop[power]:.4f}")
+    print(f"compression_error_db = {worst:.4f}")
+    print(f"worst compression error at {at:g} dBm")
 
 
 def main(argv=None):

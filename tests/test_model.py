@@ -1,6 +1,7 @@
 import cmath
 import math
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -27,41 +28,103 @@ def test_tanh_fundamental_limits():
     assert model.tanh_fundamental(1e3, 1.0) == pytest.approx(4 / math.pi, rel=1e-3)
 
 
-@pytest.mark.parametrize("v_sat", [0.2, 1.0, 3.0])
-def test_fit_tanh_saturation_recovers(v_sat):
-    linear = 0.8 * v_sat
-    compressed = model.tanh_fundamental(linear, v_sat)
-    assert model.fit_tanh_saturation(linear, compressed) == pytest.approx(v_sat, rel=1e-4)
+def tanh_points(v_sat, drives):
+    return [(drive, model.tanh_fundamental(drive, v_sat)) for drive in drives]
 
 
-def test_fit_tanh_saturation_rejects():
+@pytest.mark.parametrize("v_sat", [0.05, 0.3, 2.0])
+def test_fit_tanh_points_recovers(v_sat):
+    drives = [0.3 * v_sat, 0.6 * v_sat, 0.9 * v_sat, 1.4 * v_sat]
+    assert model.fit_tanh_points(tanh_points(v_sat, drives), "test") == pytest.approx(v_sat, rel=1e-3)
+    assert model.fit_tanh_points(tanh_points(v_sat, drives)[::-1], "test") == pytest.approx(v_sat, rel=1e-3)
+
+
+def test_fit_tanh_points_least_squares():
+    # one point 0.2 dB too compressed and one 0.2 dB too little: the fit stays near the tanh
+    drives = [0.4, 0.8, 1.2]
+    points = tanh_points(1.0, drives)
+    points[0] = (points[0][0], points[0][1] * 10 ** (-0.2 / 20))
+    points[2] = (points[2][0], points[2][1] * 10 ** (0.2 / 20))
+    v_sat = model.fit_tanh_points(points, "test")
+    assert 0.9 < v_sat < 1.1
+    assert model.fit_tanh_points(tanh_points(2.0, drives), "test") > 1.9
+
+
+def test_fit_tanh_points_linear_and_rejects():
+    assert model.fit_tanh_points([(0.1, 0.1), (0.2, 0.19999)], "test") == pytest.approx(20)
     with pytest.raises(model.ModelError):
-        model.fit_tanh_saturation(0.5, 0.6)
+        model.fit_tanh_points([], "test")
     with pytest.raises(model.ModelError):
-        model.fit_tanh_saturation(-0.5, 0.4)
+        model.fit_tanh_points([(0.1, 0.09), (0.2, -0.18)], "test")
     with pytest.raises(model.ModelError):
-        model.fit_tanh_saturation(1.0, 0.5)
+        model.fit_tanh_points([(0.1, 0.09), (float("nan"), 0.18)], "test")
 
 
-def test_saturation_or_linear():
-    assert model.saturation_or_linear(0.5, 0.5, "test") == pytest.approx(50)
-    v_sat = model.saturation_or_linear(0.5, model.tanh_fundamental(0.5, 0.4), "test")
-    assert v_sat == pytest.approx(0.4, rel=1e-4)
+def test_compression_db():
+    assert model.compression_db(1e-4, 1.0) == pytest.approx(0.0, abs=1e-6)
+    assert model.compression_db(1.0, 1.0) > 1.0
+    assert model.compression_db(0.5, 1.0) < model.compression_db(1.0, 1.0)
 
 
-def test_nearest_1db_either_order():
-    gentle = (1.0, 1.0 * 10 ** (-0.3 / 20))
-    near = (2.0, 2.0 * 10 ** (-1.1 / 20))
-    hard = (3.0, 3.0 * 10 ** (-3.0 / 20))
-    assert model.nearest_1db([gentle, near, hard]) == near
-    assert model.nearest_1db([hard, near, gentle]) == near
-    flat = [(1.0, 1.0), (2.0, 1.9999)]
-    assert model.nearest_1db(flat) == (2.0, 1.9999)
-    assert model.nearest_1db(flat[::-1]) == (2.0, 1.9999)
+# agreement
+
+def test_worst_difference_either_order():
+    model_drop = {-27.0: 0.40, -23.0: 1.30}
+    transistor_drop = {-27.0: 0.50, -23.0: 1.05}
+    assert model.worst_difference(model_drop, transistor_drop) == (pytest.approx(0.25), -23.0)
+    assert model.worst_difference(transistor_drop, model_drop) == (pytest.approx(0.25), -23.0)
+    swapped = {-27.0: 1.30, -23.0: 0.40}
+    assert model.worst_difference(swapped, {-27.0: 1.05, -23.0: 0.50}) == (pytest.approx(0.25), -27.0)
     with pytest.raises(model.ModelError):
-        model.nearest_1db([])
+        model.worst_difference({-27.0: 0.4}, transistor_drop)
     with pytest.raises(model.ModelError):
-        model.nearest_1db([(1.0, -1.0)])
+        model.worst_difference({}, {})
+    with pytest.raises(model.ModelError):
+        model.worst_difference({-27.0: float("nan")}, {-27.0: 0.4})
+
+
+CHANNEL = (CASES / "channel_deck.sp").read_text()
+
+
+def test_channel_deck_sets_vrf_amplitude():
+    deck = model.channel_deck(CHANNEL, -27, 6e-9)
+    line = next(line for line in deck.splitlines() if line.startswith("vrf "))
+    assert f"sin(0 {model.emf_of_dbm(-27):.8g} 60.25g)" in line
+    assert "tran 0.5p 6e-09 0 0.5p" in deck
+    assert "save rf_src xdut.ifm_p xdut.ifm_n" in deck
+    assert deck.count(".control") == 1 and "10n" not in deck.split(".control")[1]
+    assert deck.rstrip().endswith(".end")
+
+
+def test_channel_deck_sets_param():
+    text = CHANNEL.replace("* antenna", ".param rf_dbm=-40 rf_hz=60.25e9 lo_dbm=0 lo_hz=20e9\n* antenna")
+    deck = model.channel_deck(text, -23, 6e-9)
+    assert ".param rf_dbm=-23 rf_hz=60.25e9 lo_dbm=0 lo_hz=20e9" in deck
+    assert "sin(0 6.3246m 60.25g)" in deck
+
+
+def test_channel_deck_with_included_body():
+    body = CHANNEL.split("\n", 1)[1].replace("sin(0 6.3246m 60.25g)", "sin(0 {sqrt(0.4 * pow(10, rf_dbm / 10))} {rf_hz})")
+    text = "* channel\n.param rf_dbm=-40 rf_hz=60.25e9 lo_dbm=0 lo_hz=20e9\n.include benches/body.sp\n.end\n"
+    with tempfile.TemporaryDirectory() as folder:
+        (Path(folder) / "benches").mkdir()
+        (Path(folder) / "benches" / "body.sp").write_text(body)
+        deck = model.channel_deck(model.inline_benches(text, Path(folder)), -27, 6e-9)
+        with pytest.raises(model.ModelError):
+            model.inline_benches(text.replace("body.sp", "nobody.sp"), Path(folder))
+    assert ".param rf_dbm=-27 " in deck and ".include benches" not in deck
+    assert deck.count(".control") == 1 and "write channel.raw" in deck
+    assert deck.count("\n.end\n") == 1 and deck.rstrip().endswith(".end")
+
+
+def test_channel_deck_rejects():
+    with pytest.raises(model.ModelError):
+        model.channel_deck(CHANNEL.replace("vrf rf_src", "vsig rf_src"), -27, 6e-9)
+    twice = CHANNEL.replace("rrf rf_src rf_in 50", "rrf rf_src rf_in 50\nvrf rf_src2 0 dc 0 sin(0 1m 60.25g)")
+    with pytest.raises(model.ModelError):
+        model.channel_deck(twice, -27, 6e-9)
+    with pytest.raises(model.ModelError):
+        model.channel_deck(CHANNEL.replace(".endc", ""), -27, 6e-9)
 
 
 # mixer switching

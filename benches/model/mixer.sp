@@ -73,22 +73,22 @@ echo "mixer_zout_low_re = $&zr_low"
 alter iout_p acmag=0
 alter iout_n acmag=0
 
-save rfm ifm_p ifm_n vcc
+* rf_in at the small drive, for the lna's input resistance
+save rf_in rfm ifm_p ifm_n vcc
 
-* conversion gain at the lo level (1), at half of it (2) and at a large drive (3): one if cycle after 1.5 ns
-set run_name = ( small half large )
-foreach run 1 2 3
-  if $run eq 2
-    alterparam lo_scale = 0.5
-  end
-  if $run eq 3
-    alterparam lo_scale = 1
-    let scale = {{rfm_large}} / ($g_text * {{rf_emf}} / 2)
-    set scale_text = "$&scale"
-    echo "large_scale = $&scale"
+* conversion gain at the lo level, then at half of it, then at each rf drive of the compression fit
+* with the lo level back: one if cycle after 1.5 ns
+set run_name = ( small half {{drive_names}} )
+set run_scale = ( 1 1 {{drive_scales}} )
+foreach run {{run_numbers}}
+  if $run ge 2
+    if $run eq 2
+      alterparam lo_scale = 0.5
+    else
+      alterparam lo_scale = 1
+    end
+    set scale_text = $run_scale[$run]
     alterparam rf_scale = $scale_text
-  end
-  if $run ne 1
     reset
   end
   tran 0.5p 5.5n 0 0.5p
@@ -107,6 +107,12 @@ foreach run 1 2 3
   echo "$run_name[$run]_if_v = $&if_pk"
   echo "$run_name[$run]_rfm_v = $&rf_pk"
   if $run eq 1
+    let in_c = v(rf_in) * cos(two_pi * 60.25e9 * time)
+    let in_s = v(rf_in) * sin(two_pi * 60.25e9 * time)
+    meas tran in_ci integ in_c from=1.5n to=5.5n > /dev/null
+    meas tran in_si integ in_s from=1.5n to=5.5n > /dev/null
+    let in_pk = 2 / 4n * sqrt(in_ci^2 + in_si^2)
+    echo "small_rf_in_v = $&in_pk"
     let drop = v(vcc) - (v(ifm_p) + v(ifm_n)) / 2
     meas tran drop_v avg drop from=1.5n to=5.5n > /dev/null
     echo "load_drop_v = $&drop_v"
