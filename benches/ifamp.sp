@@ -35,24 +35,56 @@ rload if_p if_n 10k
 cloadp if_p 0 2p
 cloadn if_n 0 2p
 
-* gate level where the amplifier settles, found as in the ifamp_loop bench: a choke holds the gate
-* common mode at vhold, and the dc sweep finds the level where it carries nothing
+* gate level where the amplifier settles. A 1 GH choke holds the gates' common mode at the servo's
+* tap plus an offset, through a copy of it and equal currents into both gates, so that the difference
+* stays with the pseudo-resistors; the control section searches the offset at which the choke carries
+* nothing, which is the amplifier's own settled state, as in the ifamp_loop bench
+erefl refl_copy 0 xamp.xnet.refl 0 1
+vhold refl_copy hold_mid dc 0
 egate gate_cm 0 value={(v(xamp.gp) + v(xamp.gn)) / 2}
-vhold hold_src 0 dc {vdd_if / 2}
-vsense hold_src hold_mid 0
 lhold hold_mid gate_cm 1g
-fholdp 0 xamp.gp vsense 0.5
-fholdn 0 xamp.gn vsense 0.5
+fholdp 0 xamp.gp vhold 0.5
+fholdn 0 xamp.gn vhold 0.5
 .nodeset v(xamp.xnet.pr1)=0.6 v(xamp.xnet.pr2)=0.6
 
 .control
 set num_threads=1
 
-save if_p if_n ifm_p ifm_n xamp.gp xamp.gn vsense#branch
-dc vhold 0.3 0.9 0.002
-meas dc gate_level when vsense#branch=0 cross=1
-alter @vhold[dc] = $&gate_level
-echo "gate_cm_v = $&gate_level"
+save if_p if_n ifm_p ifm_n xamp.gp xamp.gn vhold#branch
+
+* settled gate level: secant steps on the offset, each at most 50 mV, until the choke's current
+* crosses zero
+op
+set offset_last = 0
+set current_last = "$&i(vhold)"
+set offset_now = -0.02
+foreach step 1 2 3 4 5 6 7 8 9 10
+  let change = abs($offset_now - $offset_last)
+  if change < 1e-6
+    break
+  end
+  alter @vhold[dc] = $offset_now
+  op
+  let current_now = i(vhold)
+  let slope = (current_now - $current_last) / ($offset_now - $offset_last)
+  let move = -current_now / slope
+  if move > 0.05
+    let move = 0.05
+  end
+  if move < -0.05
+    let move = -0.05
+  end
+  let offset_next = $offset_now + move
+  set offset_last = $offset_now
+  set current_last = "$&current_now"
+  set offset_now = "$&offset_next"
+end
+alter @vhold[dc] = $offset_now
+op
+let gate_cm = (v(xamp.gp) + v(xamp.gn)) / 2
+let hold_pa = 1e12 * i(vhold)
+echo "gate_cm_v = $&gate_cm"
+echo "hold_current_pa = $&hold_pa"
 
 * the choke drops to 100 H for the transients, as in the model's block run of the amplifier: at
 * 1 GH its branch at the first time steps stands past double precision. 100 H is still open at 2 MHz
