@@ -190,7 +190,7 @@ OTA input noise: pseudo-resistor bias and the OTA floor (open)
    At 1 MHz the pseudo-resistors give 13.5 of 39.9 nV²/Hz at tt and 45.8 of 82.2 at fast_hot, the input pair 15.9 and 22.0 (mostly flicker), and the PMOS loads 9.3 and 12.7 (ifamp_noise, contributions by device). The servo's own noise is under 0.01 nV²/Hz, and 100 pF on its control node changed nothing. The pseudo-resistors are noisy because the balanced servo, whose control voltage is the tail current times its gain resistor, sets their conductance where the bench holds the gates. Settled after 20 ms idle (a copy of the ifamp_settle deck) they are 0.19, 0.59 and 0.065 Gohm at tt, slow_cold and fast_hot, about twice the bench's values. Seven changes were tried. Weaker follower sinks (12 and 24 um long) with wider followers (4 and 16 um) lowered the figure to 5.57 and 5.18 nV/rtHz at tt. The 24 um sinks drove the servo to its ceiling with the gates 46 mV below the tap at slow_cold (ifamp_settle 46 mV), and the 12 um sinks gave 139% overshoot and 15 ms settling at slow_cold (ifamp_servo) and stopped the run at slow_bcs_cold. Even 9 um sinks or 3 um followers overshot by 83% and 179% at slow_bcs_cold. A fixed current out of the servo's control node gave 6.00 at tt for 0.2 uA and would take the balanced point below what slow_bcs_cold needs. A wider input pair (240 to 480 um) or a longer one (0.75 um) gave 6.20 to 6.95 at tt, because its gate capacitance cancels the lower flicker. Longer or narrower PMOS loads moved the output common mode and raised the figure to 6.9 and 7.0, and 10% more stage 1 current at the same total gave 6.21. None was kept. Without the pseudo-resistors the OTA alone is 5.0 nV/rtHz at tt and 5.9 at fast_hot, so the target needs a new front end and a servo with range to spare at slow_bcs_cold. More capacitance at the gates lowers this figure (0.4 pF a side gives 5.57 at tt) but raises the noise referred to the mixer output, and is no repair.
 
 Loop and HD3 benches away from the settled gate level
-   The ifamp_loop bench held the gates at the servo's tap through chokes, and the ifamp bench read HD3 15 to 20 us after power-up, before the servo acts, while the servo's loop gain of 0.5 to 1.3 lets the gates settle 21 to 43 mV above the tap (0.591, 0.552 and 0.630 V at tt, slow_cold and fast_hot, as after 20 ms idle). Both benches now search the choke level at which the chokes carry no current, which is the amplifier's own settled state, and run from there. The phase margins are 70.3, 70.7 and 70.9 degrees and the CMFB margins 82.2, 74.8 and 82.2 degrees.
+   The ifamp_loop bench held the gates at the servo's tap through chokes, and the ifamp bench read HD3 15 to 20 us after power-up, before the servo acts, while the servo's loop gain of 0.5 to 1.3 lets the gates settle 21 to 43 mV above the tap (0.591, 0.552 and 0.630 V at tt, slow_cold and fast_hot, as after 20 ms idle). Both benches now search the choke level at which the chokes carry no current, which is the amplifier's own settled state, and run from there. The phase margins are 70.3, 70.7 and 70.9 degrees, the CMFB margins 82.2, 74.8 and 82.2 degrees and HD3 -73.1, -75.6 and -72.0 dBc. The noise bench searches the same level, and the OTA input noise at 1 MHz reads 5.85, 4.83 and 7.86 nV/rtHz against 6.3, 5.0 and 9.1 at the tap.
 
 Input pair's tail sink in triode (open)
    At the settled gate level the tail sink of the input pair has 16.9 mV above its saturation voltage at tt and 47.7 mV at fast_hot, but -29.4 mV at slow_cold and -98.1 and -65.8 mV at x01 and x07 (ifamp_loop). Four sizings were tried on netlist copies, every current from ibias kept: the reference diode and all its mirrors twice as wide gave -4.9 mV at slow_cold and -54.1 mV at x01; four times as wide 10.4 and -26.5 mV, with the CMFB margin at 57.6 degrees at x01; four times as wide with the input pair twice as wide 40.5, 16.5 and 40.6 mV at slow_cold, x01 and x07, but the 2 MHz loop gain at x01 fell from 29.6 to 23.2 dB, which the HD3 row cannot spare, and the wider pair raises the input noise; twice as wide with the pair twice as wide 24.8 and -10.7 mV. None was kept.
