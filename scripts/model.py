@@ -285,9 +285,26 @@ def need(figures, *names, where=""):
 
 # block runs
 
+LOOP_NODES = ("int", "o1", "zero")
+
+
+def with_loop_state(text):
+    """The lo chain deck, printing the level loop's nodes at the end of its run where it has a loop."""
+    if not re.search(r"(?im)^xloop\s", text):
+        return text
+    lines = ["save " + " ".join(f"xloop.{node}" for node in LOOP_NODES)]
+    end = text.rindex(".endc")
+    tail = ["let last = length(time) - 1"]
+    for node in LOOP_NODES:
+        tail += [f"let loop_{node} = v(xloop.{node})[last]", f'echo "loop_{node}_v = $&loop_{node}"']
+    control = text.index(".control\n") + len(".control\n")
+    return text[:control] + "\n".join(lines) + "\n" + text[control:end] + "\n".join(tail) + "\n" + text[end:]
+
+
 def lochain_block(corner):
     emf = emf_of_dbm(LO_DBM)
-    figures = corner.run(BLOCK_DECKS / "lochain.sp", "block_lochain", {"lo_emf": emf})
+    deck = with_loop_state((BLOCK_DECKS / "lochain.sp").read_text())
+    figures = corner.run(deck, "block_lochain", {"lo_emf": emf})
     where = "lo chain block run"
     lines_p = {k: phasor(figures, k, "lo_p", where) for k in (1, 2, 3)}
     lines_n = {k: phasor(figures, k, "lo_n", where) for k in (1, 2, 3)}
@@ -308,7 +325,8 @@ def lochain_block(corner):
         params[f"lo_h{harmonic}_p"] = levels_p[harmonic]
         params[f"lo_h{harmonic}_n"] = levels_n[harmonic]
     phase_n = math.degrees(math.atan2((lines_n[3] / lines_p[3]).imag, (lines_n[3] / lines_p[3]).real))
-    lo = {"amp_p": abs(lines_p[3]), "amp_n": abs(lines_n[3]), "phase_n": phase_n, "dc": lo_dc,
+    loop = {node: figures[f"loop_{node}_v"] for node in LOOP_NODES if f"loop_{node}_v" in figures}
+    lo = {"amp_p": abs(lines_p[3]), "amp_n": abs(lines_n[3]), "phase_n": phase_n, "dc": lo_dc, "loop": loop,
           "harmonics": {side: {k: abs(lines[k]) for k in (1, 2, 3)}
                         for side, lines in (("lo_p", lines_p), ("lo_n", lines_n))}}
     return params, lo
@@ -583,7 +601,7 @@ def inline_benches(text, root=ROOT):
     return re.sub(r"(?im)^(\s*\.include\s+)['\"]?(benches/[^'\"\s]+)['\"]?\s*$", body, text)
 
 
-def channel_deck(text, rf_dbm, stop):
+def channel_deck(text, rf_dbm, stop, loop=None):
     """The channel bench's text, its bench includes inline, driven at rf_dbm, saving only the rf source
     and the mixer output, stopped at stop. The drive is the rf_dbm of its .param line, or else the
     amplitude of its vrf line."""
@@ -595,6 +613,12 @@ def channel_deck(text, rf_dbm, stop):
         text = source.sub(lambda match: match[1] + f"{emf_of_dbm(rf_dbm):.8g}", text)
     else:
         raise ModelError("channel bench: no single rf_dbm parameter or vrf sine to set the drive")
+    if loop:
+        # the level loop starts where the lo chain block run left it, so that it has nothing to pull in
+        start = ".ic " + " ".join(f"v(xdut.xloop.{node})={value:.6g}" for node, value in sorted(loop.items()))
+        text, count = re.subn(r"(?im)^\.ic\b[^\n]*xloop[^\n]*$", lambda match: start, text)
+        if count != 1:
+            raise ModelError(f"channel bench: {count} .ic lines of the level loop, expected one")
     control = re.compile(r"(?ims)^\.control\b.*?^\.endc\b[^\n]*\n?")
     if len(control.findall(text)) != 1:
         raise ModelError("channel bench: no single control section")
@@ -603,7 +627,7 @@ def channel_deck(text, rf_dbm, stop):
     return control.sub(lambda match: own, text)
 
 
-def transistor_mixer_gains(corner):
+def transistor_mixer_gains(corner, loop):
     """Gain to the mixer output at 250 MHz of the transistor channel at -40 dBm and at each agreement drive."""
     sys.path.insert(0, str(ROOT / "scripts"))
     import measure
@@ -613,7 +637,7 @@ def transistor_mixer_gains(corner):
     gains = {}
     for power in (RF_DBM,) + AGREEMENT_DBM:
         name = f"channel_{-power:g}dbm"
-        corner.run(channel_deck(text, power, stop), name)
+        corner.run(channel_deck(text, power, stop, loop), name)
         try:
             vectors = measure.read_raw(corner.dir / name / "channel.raw")
             time = vectors["time"]
@@ -631,7 +655,7 @@ def transistor_mixer_gains(corner):
 
 
 def command_agreement(corner):
-    params, _ = fit_model(corner)
+    params, blocks = fit_model(corner)
     write_params(corner, params)
 
     # model: mixer output at a 250 MHz if over the window of the transistor runs, which ends at 6 ns
@@ -640,7 +664,7 @@ def command_agreement(corner):
     _, mixer = model_channel(corner, params, "model_channel", RF_HZ, IF_HZ, CHANNEL_WINDOW, emfs)
     model_gains = {power: 20 * math.log10(out / (emf / 2)) for power, out, emf in zip(powers, mixer, emfs)}
 
-    transistor_gains = transistor_mixer_gains(corner)
+    transistor_gains = transistor_mixer_gains(corner, blocks["lo"]["loop"])
     model_drop = {power: model_gains[RF_DBM] - model_gains[power] for power in AGREEMENT_DBM}
     transistor_drop = {power: transistor_gains[RF_DBM] - transistor_gains[power] for power in AGREEMENT_DBM}
     worst, at = worst_difference(model_drop, transistor_drop)

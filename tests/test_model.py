@@ -236,3 +236,20 @@ def test_figures_of_garbled():
 def test_corner_needs_signoff():
     with pytest.raises(model.ModelError):
         model.Corner({"SIGNOFF_DIR": "/tmp"})
+
+
+def test_with_loop_state():
+    deck = "lo chain\nxloop det ib ctl vcc vdd_if 0 lo_loop\n.control\nsave lo_p\ntran 1p 2n\n.endc\n.end\n"
+    text = model.with_loop_state(deck)
+    assert text.index("save xloop.int xloop.o1 xloop.zero") < text.index("tran 1p 2n")
+    assert text.index('echo "loop_zero_v = $&loop_zero"') < text.index(".endc")
+    assert model.with_loop_state(deck.replace("xloop", "xother")) == deck.replace("xloop", "xother")
+
+
+def test_channel_deck_starts_the_loop():
+    text = CHANNEL.replace(".control", ".ic v(xdut.xloop.int)=0.5 v(xdut.xloop.o1)=0.7\n.control")
+    deck = model.channel_deck(text, -27, 6e-9, {"int": 0.31, "o1": 0.69, "zero": 0.69})
+    assert ".ic v(xdut.xloop.int)=0.31 v(xdut.xloop.o1)=0.69 v(xdut.xloop.zero)=0.69" in deck
+    assert "xloop.int)=0.5" not in deck
+    with pytest.raises(model.ModelError):
+        model.channel_deck(CHANNEL, -27, 6e-9, {"int": 0.31})
