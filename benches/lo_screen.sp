@@ -69,6 +69,6 @@ echo "lo at the mixer with the 20 GHz applied (V peak): $lo_amp"
 echo "loop control at int with and without the 20 GHz (V): $on_control $&off_control"
 echo "on_control_v = $on_control"
 echo "lo_amp_v = $lo_amp"
-echo "supply_step_ma = $&step_ma"
+echo "supply_fall_ma = $&step_ma"
 .endc
 .end

@@ -105,6 +105,9 @@ Coupling asymmetry from a neighbouring capacitor
 Split pair changed the LO level
    Splitting the pair devices into single-emitter instances for layout moved lo_p at tt from 0.205 to 0.208 V, and from 0.184 to 0.176 V at slow_cold, because the model's capacitances scale with the emitter count to a power below one (the substrate junction as (Nx/4)^0.8). The split is what is drawn, so it is kept.
 
+LO chain screen with the level loop closed (open at the crossings)
+   With the level loop in, det shows the loop's reference, so the detector step no longer screens the chain. The lo_screen bench reads the change of the vcc current when the 20 GHz is applied: without it the loop's control runs to the top of its range (1.15 V at the integrator), with it the loop holds back what a good chain does not need. A good chain reads a fall of 0.74, -0.13 and 0.95 mA at tt, slow_cold and fast_hot, and the planted fault (the LO amplifier's tail resistor at half its width) -0.62, -1.07 and -0.78 mA, so the row's limit of -0.4 mA separates them at the three corners. At x01 a good chain already needs most of the loop's range (integrator at 0.88 V against 0.72 V for the fault at tt) and reads -0.90 mA, so no single limit on this current, nor on the control voltage, holds over the crossed set. The current also carries the LO amplifier's own rise in current with the LO, which is why the good slow_cold part reads a rise. A screen that holds everywhere needs the chain's strength read against a reference that follows the corner, for example the loop's control at two LO levels.
+
 Detector
 --------
 
