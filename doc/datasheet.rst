@@ -15,7 +15,7 @@ Block diagram
   20 GHz       40 GHz tank   60 GHz tanks                          tone ─[switch]─────┘
  sclk sdi sen rst_n ──[test port]── det_en, tone_en; sdo                 ┤├ : MIM capacitor
 
-The LNA is two cascode common-emitter stages on npn13G2. The tripler is an npn13G2 pair driven into limiting by the 20 GHz LO, with a 40 GHz tank at its common node that holds the even harmonics down and a 60 GHz band-pass load. The LO amplifier is a differential cascode with a second 60 GHz tank. The mixer is a double-balanced Gilbert cell with resistive loads, and the IF amplifier is a two-stage Miller OTA in sg13_lv MOS with capacitive feedback (closed-loop gain near 14 dB) and continuous-time common-mode feedback. Its inputs are biased through MOS pseudo-resistors whose gates follow a common-mode servo. The servo is proportional, with a loop gain of 0.5 to 1.3, so it cuts the drift of the inputs under gate leakage and does not hold them at its tap: they settle at 0.591, 0.552 and 0.630 V at tt, slow_cold and fast_hot, 21 to 43 mV above the tap (ifamp_loop bench, schematic). The loop and HD3 rows are taken at that level. One Delta-Vbe over R bias block feeds every block. The tripler and the LO amplifier are drawn as a common-centroid core.
+The LNA is two cascode common-emitter stages on npn13G2. The tripler is an npn13G2 pair driven into limiting by the 20 GHz LO, with a 40 GHz tank at its common node that holds the even harmonics down and a 60 GHz band-pass load. The LO amplifier is a differential cascode with a second 60 GHz tank. The mixer is a double-balanced Gilbert cell with resistive loads, and the IF amplifier is a two-stage Miller OTA in sg13_lv MOS with capacitive feedback (closed-loop gain near 14 dB) and continuous-time common-mode feedback. Its inputs are biased through MOS pseudo-resistors whose gates follow a common-mode servo. The servo is proportional, with a loop gain of 0.5 to 1.3 (ifamp_servo bench), so it cuts the drift of the inputs under gate leakage and does not hold them at its tap: they settle at 0.591, 0.552 and 0.630 V at tt, slow_cold and fast_hot, 21 to 43 mV above the tap (ifamp_loop bench, schematic). The loop and HD3 rows are taken at that level. One Delta-Vbe over R bias block feeds every block. The tripler and the LO amplifier are drawn as a common-centroid core.
 
 Pins
 ----
