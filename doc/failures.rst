@@ -131,6 +131,9 @@ LO level set point with temperature
 Loop range at the band edges
    The loop moves the LO amplifier's base bias, whose tail current does not fall below what the lo3 peaks rectify into it, and whose input Vbc limits the top. At 64 GHz the LO stays at 0.256 V at fast_hot with no control current left, and reaches 0.151 V at slow_cold with 9% of the control's range to spare and a forward Vbc of 0.391 V (lochain_high, coils of 60 and 62 pH, control up to 330 uA). At the crossing with fast MOS, slow HBTs, wcs passives, 1.71 V and 85 C it reaches 0.103 V at 64 GHz with the control at its top, and at the slow hot crossing with bcs passives 0.129 V at 57.25 GHz. Three attempts: the coils (62 and 64 pH, then 60 and 62 pH) trade one band edge against the other; a lower Q (above) takes the weak points down too; a tripler tail of 2.2 um in place of 2.6 um, for more lo3, gave 0.116 V at 64 GHz at the weakest crossing with the control at its top and a forward Vbc of 0.381 V, and was not kept. Open: the range needs a control that also reaches the tripler's current (its pair bias then moves its Vce) or an LO amplifier tail that follows its pin current below the rectified level, both changes to the drawn cells.
 
+LO chain screen with the level loop closed (open at the crossings)
+   With the level loop in, det shows the loop's reference, so the detector step no longer screens the chain. The lo_screen bench reads the change of the vcc current when the 20 GHz is applied: without it the loop's control runs to the top of its range (1.15 V at the integrator), with it the loop holds back what a good chain does not need. A good chain reads a fall of 0.74, -0.13 and 0.95 mA at tt, slow_cold and fast_hot, and the planted fault (the LO amplifier's tail resistor at half its width) -0.62, -1.07 and -0.78 mA, so the row's limit of -0.4 mA separates them at the three corners. At x01 a good chain already needs most of the loop's range (integrator at 0.88 V against 0.72 V for the fault at tt) and reads -0.90 mA, so no single limit on this current, nor on the control voltage, holds over the crossed set. The current also carries the LO amplifier's own rise in current with the LO, which is why the good slow_cold part reads a rise. A screen that holds everywhere needs the chain's strength read against a reference that follows the corner, for example the loop's control at two LO levels.
+
 Detector
 --------
 
@@ -145,6 +148,9 @@ Meter behind the test switch unsettled
 
 Detector step with the LO port tuned to gnd
    Once the detector bench's stand-in for the LO port was tuned to gnd on each side, as the LO amplifier is since its oscillation was mended, the step read at atest fell to 38.3 mV at slow_cold against 40 mV (44.4 at tt). The followers draw their current at the LO peaks of both sides, a common-mode current at twice the LO frequency, and the common-mode impedance of the port, now capacitive there, lowers the peaks they hold: the hold node moved by 74 mV for the 100 mV step, against 99 mV with the tuning across the port. The divider now takes 0.66 of the hold node in place of 0.59, since the bias change left det at 0.53 to 0.74 V. The step is 46.8 mV at slow_cold and at least 45.6 mV at every crossing (detector bench).
+
+Detector bench time spent on the meter
+   The detector bench ran 60 ns a level so that the 20 pF meter could settle through the switch, 318 CPU-seconds at tt, and at that time det still carried a dip of 2.6 mV left by the meter charging from det's level without LO. Each level now runs 6 ns on its own with the meter started at its settled level (det from trim runs with the switch open, less the meter's current across det's output resistance and the switch's on-resistance from operating points), 77 CPU-seconds at tt. det itself still drifts by about 0.5 mV a level over 60 ns, so the step reads 51.4 mV at tt against 50.4 mV before and 52.5 mV after 60 ns with the meter settled.
 
 IF amplifier
 ------------
@@ -212,6 +218,12 @@ OTA input noise raised by the servo resistor (open)
 OTA input noise: pseudo-resistor bias and the OTA floor (open)
    At 1 MHz the pseudo-resistors give 13.5 of 39.9 nV²/Hz at tt and 45.8 of 82.2 at fast_hot, the input pair 15.9 and 22.0 (mostly flicker), and the PMOS loads 9.3 and 12.7 (ifamp_noise, contributions by device). The servo's own noise is under 0.01 nV²/Hz, and 100 pF on its control node changed nothing. The pseudo-resistors are noisy because the balanced servo, whose control voltage is the tail current times its gain resistor, sets their conductance where the bench holds the gates. Settled after 20 ms idle (a copy of the ifamp_settle deck) they are 0.19, 0.59 and 0.065 Gohm at tt, slow_cold and fast_hot, about twice the bench's values. Seven changes were tried. Weaker follower sinks (12 and 24 um long) with wider followers (4 and 16 um) lowered the figure to 5.57 and 5.18 nV/rtHz at tt. The 24 um sinks drove the servo to its ceiling with the gates 46 mV below the tap at slow_cold (ifamp_settle 46 mV), and the 12 um sinks gave 139% overshoot and 15 ms settling at slow_cold (ifamp_servo) and stopped the run at slow_bcs_cold. Even 9 um sinks or 3 um followers overshot by 83% and 179% at slow_bcs_cold. A fixed current out of the servo's control node gave 6.00 at tt for 0.2 uA and would take the balanced point below what slow_bcs_cold needs. A wider input pair (240 to 480 um) or a longer one (0.75 um) gave 6.20 to 6.95 at tt, because its gate capacitance cancels the lower flicker. Longer or narrower PMOS loads moved the output common mode and raised the figure to 6.9 and 7.0, and 10% more stage 1 current at the same total gave 6.21. None was kept. Without the pseudo-resistors the OTA alone is 5.0 nV/rtHz at tt and 5.9 at fast_hot, so the target needs a new front end and a servo with range to spare at slow_bcs_cold. More capacitance at the gates lowers this figure (0.4 pF a side gives 5.57 at tt) but raises the noise referred to the mixer output, and is no repair.
 
+Loop and HD3 benches away from the settled gate level
+   The ifamp_loop bench held the gates at the servo's tap through chokes, and the ifamp bench read HD3 15 to 20 us after power-up, before the servo acts, while the servo's loop gain of 0.5 to 1.3 lets the gates settle 21 to 43 mV above the tap (0.591, 0.552 and 0.630 V at tt, slow_cold and fast_hot, as after 20 ms idle). Both benches now search the choke level at which the chokes carry no current, which is the amplifier's own settled state, and run from there. The phase margins are 70.3, 70.7 and 70.9 degrees, the CMFB margins 82.2, 74.8 and 82.2 degrees and HD3 -73.1, -75.6 and -72.0 dBc. The noise bench searches the same level, and the OTA input noise at 1 MHz reads 5.85, 4.83 and 7.86 nV/rtHz against 6.3, 5.0 and 9.1 at the tap.
+
+Input pair's tail sink in triode (open)
+   At the settled gate level the tail sink of the input pair has 16.9 mV above its saturation voltage at tt and 47.7 mV at fast_hot, but -29.4 mV at slow_cold and -98.1 and -65.8 mV at x01 and x07 (ifamp_loop). Four sizings were tried on netlist copies, every current from ibias kept: the reference diode and all its mirrors twice as wide gave -4.9 mV at slow_cold and -54.1 mV at x01; four times as wide 10.4 and -26.5 mV, with the CMFB margin at 57.6 degrees at x01; four times as wide with the input pair twice as wide 40.5, 16.5 and 40.6 mV at slow_cold, x01 and x07, but the 2 MHz loop gain at x01 fell from 29.6 to 23.2 dB, which the HD3 row cannot spare, and the wider pair raises the input noise; twice as wide with the pair twice as wide 24.8 and -10.7 mV. None was kept.
+
 Layout
 ------
 
@@ -262,6 +274,12 @@ Planted capacitor swap not simulated to a figure
 
 IF amplifier transient stopped at three crossings
    At typical_cold_high, fast_wcs_cold and fast_wcs_hot the IF amplifier block run's transient stopped at its first step, after "The temperature limiting function received NaN", with a step too small at the bias cell's pg node. gmin from 1e-12 to 1e-16, trap, a smaller first step and tighter tolerances stopped the same way. The bias cell was not the cause: with its HBTs' self-heating off the run still stopped there. The cause is the 1 GH choke that holds the gates' common mode. At the first steps of some 10 fs its branch stands near 1e23 ohm in the matrix, far past double precision, and the Newton steps go wrong wherever the error lands. With the choke at 100 kH the run still stopped at two of the three crossings, at 10 kH and below it ran, and the drive figures agree to 1e-5 from 10 H to 10 kH. The choke now drops to 100 H for the transient only, after the operating point and the .ac runs, where it is a short or unchanged. The earlier stops of a second transient after a reset and of the faulted run at fast_hot fit the same cause. With the choke dropped, the default gmin gives the same figures at all eleven corners as gmin at 1e-15, so the start-up disturbance at fast_hot that 1e-15 had covered came from the choke too, and the run no longer sets gmin. A supply ramp from zero, as in the product's benches, was not used: the choke stays in the transient all the same, and with the precharge released the ramp would leave the gates' common mode to the pseudo-resistors for far longer than the run. The NaN message also comes from the first Newton steps of the operating point at every corner, which gmin stepping recovers.
+
+Compression fitted through one drive
+   The tanh of the LNA and of the mixer was fitted through one drive of 0.2 V at rfm, far past the 1 dB point, so the model's ip1db rested on the wave's shape there. Each tanh is now fitted by least squares over drives of -30, -27, -24 and -21 dBm in the mixer block run, and the IF amplifier's over its three drives.
+
+Cascaded tanh compressing too little
+   With the drives fitted, the model's mixer-output gain still fell only 0.30 and 0.88 dB at -27 and -23 dBm at tt against 0.41 and 1.05 dB on transistors, although the two fitted tanhs gave 0.41 and 1.01 dB when worked out for a sine. The LNA model's output carried the third harmonic of its own compression, and the mixer's tanh compresses such a flattened wave less than a sine. The transistor LNA's tank removes it. The LNA model now drives rfm through a tank of Q = 3 at 60.25 GHz, and the model falls 0.41 and 0.99 dB (model channel at tt).
 
 Test switch leaking when off
    The first switch model turned on along a tanh about vdd_if/2, which left it about 1% on at en = 0, so the tone reached the IF output at -15 dB with tone_en low, where the transistor switch gives -71 dB or less. The model now turns on about the midpoint of the transistor switch's own turn-on and is exactly off at en = 0.
