@@ -36,7 +36,8 @@ cload_n if_n 0 2p
 * operating point lands in the all-off state, which the precharge rules out on silicon; the
 * if_cm_v row shows that the amplifier is in its working state during the run
 .ic v(xdut.xifamp.gp)={vdd_if/2-0.04} v(xdut.xifamp.gn)={vdd_if/2-0.04} v(if_p)={vdd_if/2} v(if_n)={vdd_if/2}
-* the lo level loop starts near its level at tt
+* the lo level loop starts near its level at tt. Away from tt its integrator pulls in over about
+* 10 ns, so the run is read over its last 8 ns, from 14 ns
 .ic v(xdut.xloop.int)=0.5 v(xdut.xloop.o1)=0.7 v(xdut.xloop.zero)=0.7
 
 .control
@@ -56,7 +57,7 @@ save v(rf_src) v(if_p) v(if_n) v(vdd_if)
 save i(vvcc) i(vvdd_if)
 save v(xdut.det) v(xdut.xloop.int)
 
-tran 0.5p 10n 0 0.5p
+tran 0.5p 22n 13.5n 0.5p
 set filetype=binary
 write channel.raw
 .endc
