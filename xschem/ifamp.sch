@@ -211,9 +211,9 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 T {ramp mirror diode} 120 440 0 0 0.2 0.2 {}
 C {lab_wire.sym} 220 650 0 0 {name=l19 lab=pbias}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 740 0 0 {name=XM15 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 740 0 0 {name=XM15 l=10u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 180 740 0 0 {name=l20 lab=ibias}
 T {ramp current
 1/40 of ibias} 250 800 0 0 0.2 0.2 {}

@@ -172,12 +172,12 @@ C {lab_wire.sym} 1160 50 0 1 {name=l10 lab=cpr}
 C {lab_wire.sym} 1100 270 0 0 {name=l11 lab=ctail}
 C {lab_wire.sym} 1400 -240 0 0 {name=l12 lab=vbc}
 C {lab_pin.sym} 820 0 0 0 {name=l13 lab=cmc}
-C {sg13g2_pr/sg13_lv_pmos.sym} -180 -280 0 1 {name=XM3 l=1.5u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 -280 0 1 {name=XM3 l=1.5u w=600u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=79p ad=76p ps=435.8u pd=415.2u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 -280 0 0 {name=XM4 l=1.5u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X
+as=117p ad=114p ps=643.4u pd=622.8u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 -280 0 0 {name=XM4 l=1.5u w=600u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=79p ad=76p ps=435.8u pd=415.2u}
+as=117p ad=114p ps=643.4u pd=622.8u}
 T {stage 1 loads, 0.57 mA: long L
 for low gm and flicker, wide for
 a low Vsg that leaves the cascode
@@ -226,23 +226,23 @@ C {lab_pin.sym} 200 180 0 0 {name=l21 lab=gnd}
 T {input pair: area for flicker at
 1 MHz, near weak inversion for
 the 0.6 V input CM} -95 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 320 0 0 {name=XM5 l=1u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 320 0 0 {name=XM5 l=1u w=800u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=41p ad=38p ps=228.2u pd=207.6u}
+as=155p ad=152p ps=851u pd=830.4u}
 T {tail: 50x ibias,
 about 1.1 mA} 100 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -420 -280 0 1 {name=XM6 l=0.5u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -420 -280 0 1 {name=XM6 l=0.5u w=300u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=41p ad=38p ps=228.2u pd=207.6u}
+as=60p ad=57p ps=332u pd=311.4u}
 T {stage 2, about 0.75 mA:
 short L keeps the
 Miller node light, wide
 for a Vdsat well under the
 0.36 V left at the output
 peak at 1.14 V} -700 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -280 0 0 {name=XM7 l=0.5u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -280 0 0 {name=XM7 l=0.5u w=300u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=41p ad=38p ps=228.2u pd=207.6u}
+as=60p ad=57p ps=332u pd=311.4u}
 T {stage 2 half} 540 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -260 -100 1 0 {name=XCC1 model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -360 -100 1 0 {name=XRZ1 w=2e-6 l=3.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -258,9 +258,9 @@ C {sg13g2_pr/cap_cpara.sym} -340 40 0 0 {name=XCW3 model=cparasitic C=10f spicep
 T {wire load} -325 75 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 340 40 0 0 {name=XCW4 model=cparasitic C=10f spiceprefix=X}
 T {wire load} 355 75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -460 260 0 0 {name=XM8 l=1u w=36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -460 260 0 0 {name=XM8 l=1u w=144u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=9.54p ad=6.84p ps=56.12u pd=37.52u}
+as=30.06p ad=27.36p ps=168.68u pd=150.08u}
 C {lab_pin.sym} -480 260 0 0 {name=l22 lab=bias}
 T {fixed sink
 0.22 mA} -590 320 0 0 0.2 0.2 {}
@@ -271,9 +271,9 @@ C {lab_pin.sym} -660 260 0 0 {name=l23 lab=cmc}
 T {CMFB sink, 8x XM15,
 about 0.5 mA: short L
 keeps the cmc pole high} -800 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 260 0 1 {name=XM9 l=1u w=36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 260 0 1 {name=XM9 l=1u w=144u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=9.54p ad=6.84p ps=56.12u pd=37.52u}
+as=30.06p ad=27.36p ps=168.68u pd=150.08u}
 C {lab_pin.sym} 480 260 0 1 {name=l24 lab=bias}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 260 0 1 {name=XM11 l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -322,13 +322,13 @@ as=5.3p ad=3.8p ps=32.12u pd=21.52u}
 C {lab_pin.sym} 1160 180 0 0 {name=l28 lab=gnd}
 T {CMFB pair, 50 uA a side,
 cm_in against ref} 1000 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 320 0 0 {name=XM14 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 320 0 0 {name=XM14 l=1u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.3p ad=3.8p ps=32.12u pd=21.52u}
+as=16.7p ad=15.2p ps=96.68u pd=86.08u}
 C {lab_pin.sym} 1060 320 0 0 {name=l29 lab=bias}
 T {CMFB tail 5x ibias,
 0.1 mA} 1180 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1340 -300 0 0 {name=XR5 w=1e-6 l=39e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1340 -300 0 0 {name=XR5 w=1e-6 l=27e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 T {cascode bias
 divider, top 54k:
 vbc 0.78 V} 1260 -380 0 0 0.2 0.2 {}
