@@ -178,10 +178,11 @@ as=117p ad=114p ps=643.4u pd=622.8u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 -280 0 0 {name=XM4 l=1.5u w=600u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=117p ad=114p ps=643.4u pd=622.8u}
-T {stage 1 loads, 0.57 mA: long L
+T {stage 1 loads, 0.53 mA: long L
 for low gm and flicker, wide for
-a low Vsg that leaves the cascode
-in saturation at 1.14 V and 85 C} -150 -375 0 0 0.2 0.2 {}
+a low Vsg that leaves the cascode,
+the pair and the tail in saturation
+at 1.14 V and 85 C} -150 -375 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -120 -200 3 0 {name=XR1 w=1e-6 l=73e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 120 -200 1 0 {name=XR2 w=1e-6 l=73e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 T {100k each: CM sense
@@ -230,11 +231,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -20 320 0 0 {name=XM5 l=1u w=800u ng=80 m=1 model
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=155p ad=152p ps=851u pd=830.4u}
 T {tail: 50x ibias,
-about 1.1 mA} 100 300 0 0 0.2 0.2 {}
+about 1.1 mA, wide for
+a Vdsat under 0.17 V} 100 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -420 -280 0 1 {name=XM6 l=0.5u w=300u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=60p ad=57p ps=332u pd=311.4u}
-T {stage 2, about 0.75 mA:
+T {stage 2, about 0.67 mA:
 short L keeps the
 Miller node light, wide
 for a Vdsat well under the
@@ -330,8 +332,8 @@ T {CMFB tail 5x ibias,
 0.1 mA} 1180 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1340 -300 0 0 {name=XR5 w=1e-6 l=27e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 T {cascode bias
-divider, top 54k:
-vbc 0.78 V} 1260 -380 0 0 0.2 0.2 {}
+divider, top 37k:
+vbc 0.88 V} 1260 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1340 -180 0 0 {name=XR6 w=1e-6 l=73e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 T {divider
 bottom 100k} 1250 -120 0 0 0.2 0.2 {}
