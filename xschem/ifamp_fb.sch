@@ -350,18 +350,16 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 T {servo tail 1/16
 of ibias, 1.25 uA} 1110 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 900 200 0 0 {name=XR1 w=1e-6 l=69e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-T {ref divider 94k, 6 uA:
-ref at 0.53 vdd_if keeps
-the input pair's tail in
-saturation at 1.14 V} 1000 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 900 200 0 0 {name=XR1 w=1e-6 l=73e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+T {ref divider
+100k, 6 uA} 1000 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 900 320 0 0 {name=XR2 w=1e-6 l=5e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 T {tap: refl 41 mV below ref sets the
 pseudo-R drop, lower costs CMFB
 margin at slow_cold} 1000 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 900 440 0 0 {name=XR30 w=1e-6 l=73e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 900 440 0 0 {name=XR30 w=1e-6 l=68e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 T {rest of the
-lower side} 915 500 0 0 0.2 0.2 {}
+lower half} 915 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=XC1 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 T {ref decoupling
 2 pF} 680 470 0 0 0.2 0.2 {}
