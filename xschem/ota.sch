@@ -216,17 +216,18 @@ C {lab_pin.sym} 240 60 0 1 {name=l19 lab=vbc}
 T {cascodes: stage 1 gain,
 the input pair's gds
 is high at L 0.5u} -95 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 180 0 0 {name=XM1 l=0.35u w=224u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 180 0 0 {name=XM1 l=0.45u w=200u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=46.76p ad=42.56p ps=258.68u pd=230.08u}
+as=41.75p ad=38p ps=231.68u pd=206.08u}
 C {lab_pin.sym} -200 180 0 1 {name=l20 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 180 0 1 {name=XM2 l=0.35u w=224u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 180 0 1 {name=XM2 l=0.45u w=200u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=46.76p ad=42.56p ps=258.68u pd=230.08u}
+as=41.75p ad=38p ps=231.68u pd=206.08u}
 C {lab_pin.sym} 200 180 0 0 {name=l21 lab=gnd}
 T {input pair: area for flicker at
-1 MHz, short and wide for a low
-Vgs at the 0.6 V input CM} -95 150 0 0 0.2 0.2 {}
+1 MHz, wide for a low Vgs at the
+0.6 V input CM, not shorter for
+its offset} -95 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 320 0 0 {name=XM5 l=1u w=800u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=155p ad=152p ps=851u pd=830.4u}
