@@ -33,8 +33,9 @@ cloadn if_n 0 2p
 set num_threads=1
 save if_p if_n vdd_if
 
-* 1 us steps through the slow ramp keep the run short
-tran 100n 1.013m 0 1u
+* steps of at most 0.2 us through the slow ramp. At 1 us the run stopped at slow_cold with a step
+* too small in the bias cell's HBT, 3 us after vcc_ok, with every waveform smooth.
+tran 100n 1.013m 0 0.2u
 meas tran vp find v(if_p) at=1.012m
 meas tran vn find v(if_n) at=1.012m
 meas tran vs find v(vdd_if) at=1.012m
