@@ -196,9 +196,11 @@ Loop and HD3 benches away from the settled gate level
    The ifamp_loop bench held the gates at the servo's tap through chokes, and the ifamp bench read HD3 15 to 20 us after power-up, before the servo acts, while the servo's loop gain of 0.5 to 1.3 lets the gates settle 21 to 43 mV above the tap (0.591, 0.552 and 0.630 V at tt, slow_cold and fast_hot, as after 20 ms idle). Both benches now search the choke level at which the chokes carry no current, which is the amplifier's own settled state, and run from there. The phase margins are 70.3, 70.7 and 70.9 degrees, the CMFB margins 82.2, 74.8 and 82.2 degrees and HD3 -73.1, -75.6 and -72.0 dBc. The noise bench searches the same level, and the OTA input noise at 1 MHz reads 5.85, 4.83 and 7.86 nV/rtHz against 6.3, 5.0 and 9.1 at the tap.
 
 Input pair's tail sink in triode
-   At the settled gate level the tail sink of the input pair had 16.9 mV above its saturation voltage at tt and 47.7 mV at fast_hot, but -29.4 mV at slow_cold and -98.1 and -65.8 mV at x01 and x07 (ifamp_loop). At x01 the stage 1 loads took 0.62 V of the 1.14 V supply against a saturation voltage of 0.25 V, and the cascode, the input pair and the tail, with saturation voltages of 0.16, 0.18 and 0.25 V, shared the 0.52 V left. Four sizings were tried first on netlist copies, every current from ibias kept: the reference diode and all its mirrors twice as wide gave -4.9 mV at slow_cold and -54.1 mV at x01; four times as wide 10.4 and -26.5 mV, with the CMFB margin at 57.6 degrees at x01; four times as wide with the input pair twice as wide 40.5, 16.5 and 40.6 mV at slow_cold, x01 and x07, but the 2 MHz loop gain at x01 fell from 29.6 to 23.2 dB, because the pair's gate capacitance lowers the feedback factor, and the wider pair raises the input noise; twice as wide with the pair twice as wide 24.8 and -10.7 mV. A tail at L = 0.5 um (300 and 400 um wide) carried 2.1 and 2.6 times its current with no lower saturation voltage. Stage 1 loads and stage 2 twice as wide at the same currents raised the stage 1 outputs by 86 mV at x01 but left 43.8 degrees of CMFB margin there, and one and a half times as wide gave 51 mV and 51.5 degrees. The mirrors four times as wide, the loads and stage 2 one and a half times as wide, the cascode bias raised from 0.65 to 0.73 of vdd_if and the reference with the servo tap raised from 0.50 to 0.53 of vdd_if gave at least 27.7 mV at every crossing and HD3 of at most -70.5 dBc, but the output common mode then sat 38 mV above vdd_if/2 at tt and 52 mV at fast_hot (ifamp_startup), against the 50 mV of that row, and this was dropped.
+   At the settled gate level the tail sink of the input pair had 16.9 mV above its saturation voltage at tt and 47.7 mV at fast_hot, but -29.4 mV at slow_cold and -98.1 and -65.8 mV at x01 and x07 (ifamp_loop). At x01 the stage 1 loads took 0.62 V of the 1.14 V supply against a saturation voltage of 0.25 V, and the cascode, the input pair and the tail, with saturation voltages of 0.16, 0.18 and 0.25 V, shared the 0.52 V left. Four sizings were tried first on netlist copies, every current from ibias kept: the reference diode and all its mirrors twice as wide gave -4.9 mV at slow_cold and -54.1 mV at x01; four times as wide 10.4 and -26.5 mV, with the CMFB margin at 57.6 degrees at x01; four times as wide with the input pair twice as wide 40.5, 16.5 and 40.6 mV at slow_cold, x01 and x07, but the 2 MHz loop gain at x01 fell from 29.6 to 23.2 dB, because the pair's gate capacitance lowers the feedback factor, and the wider pair raises the input noise; twice as wide with the pair twice as wide 24.8 and -10.7 mV. A tail at L = 0.5 um (300 and 400 um wide) carried 2.1 and 2.6 times its current with no lower saturation voltage. Stage 1 loads and stage 2 twice as wide at the same currents raised the stage 1 outputs by 86 mV at x01 but left 43.8 degrees of CMFB margin there, and one and a half times as wide gave 51 mV and 51.5 degrees.
 
-   The reference stays at half the supply. The reference diode and its mirrors are four times as wide at the same currents (the tail 800/1 um), stage 1's loads and stage 2 one and a half times as wide (600/1.5 and 300/0.5 um), the cascode bias divider gives 0.73 of vdd_if, and the input pair is 224/0.35 um in place of 160/0.5 um, about the same gate area at twice the W/L, which lowers its Vgs by about 25 mV. The power-on timer's ramp mirror was widened with the diode to keep its ratio. The tail now has 108, 43.6 and 170 mV at tt, slow_cold and fast_hot and at least 26.3 mV at the crossings (x06), the phase margin is at least 61.9 degrees (x05), the CMFB margin at least 51.2 degrees (x06) and the 2 MHz loop gain at least 30.9 dB (x07), against 29.6 dB before at x01 (ifamp_loop at the three corners and all sixteen crossings). HD3 is -75.3, -78.1 and -72.3 dBc at tt, slow_cold and fast_hot, and -74.5, -76.2 and -71.1 dBc at x01, x07 and x11 (ifamp). The input noise at 1 MHz fell from 5.85, 4.83 and 7.86 to 5.10, 4.36 and 6.62 nV/rtHz (ifamp_noise), because the shorter pair has more gm at the same gate area.
+   Three designs were then run on the benches. The mirrors four times as wide, the loads and stage 2 one and a half times as wide, the cascode bias raised from 0.65 to 0.73 of vdd_if and the reference with the servo tap raised from 0.50 to 0.53 of vdd_if gave at least 27.7 mV at every crossing, but the output common mode then sat 38 mV above vdd_if/2 at tt and 52 mV at fast_hot (ifamp_startup), against the 50 mV of that row. With the reference back at half the supply and the input pair at 224/0.35 um (the same gate area at twice the W/L) the tail had at least 26.3 mV everywhere and the noise fell to 5.10 nV/rtHz at tt, but the start-up error under mismatch reached 57.0 mV at slow_cold (sample 7, ifamp_startup), because the pair's offset grows as its length falls: the same sample gave 29.7, 37.4, 44.5 and 57.0 mV with the pair at 160/0.5, 200/0.45, 200/0.4 and 224/0.35 um, and 21.5 mV on the former design. The vcc ramp bench also stopped at slow_cold with a step too small in the bias cell's HBT, 3 us after vcc_ok, with every waveform smooth; with steps of at most 0.2 us in place of 1 us it runs.
+
+   The design kept has the reference at half the supply, the reference diode and its mirrors four times as wide at the same ratios (the tail 800/1 um), the stage 1 loads and stage 2 at 600/1.5 and 300/0.5 um, the cascode bias at 0.73 of vdd_if and the input pair at 200/0.45 um. The power-on timer's ramp mirror was widened with the diode to keep its ratio. The tail has 104, 44.9 and 158 mV at tt, slow_cold and fast_hot and at least 23.1 mV over the sixteen crossings (x01), the phase margin is at least 64.0 degrees (x05), the CMFB margin at least 51.9 degrees (x06, 82.2 degrees at tt before) and the 2 MHz loop gain at least 30.0 dB (x07), 31.0 dB at x01 (ifamp_loop). HD3 is -74.4, -77.3 and -71.4 dBc at tt, slow_cold and fast_hot, and -74.1, -75.6 and -70.7 dBc at x01, x07 and x11 (ifamp). The input noise at 1 MHz is 5.43, 4.61 and 7.08 nV/rtHz (ifamp_noise), the start-up error under mismatch at most 37.4 mV and the vdd_if current 2.54 mA at tt against 2.76 mA before (ifamp_startup), because the wider diode's fingers match the mirrors' and the tail runs nearer its nominal 50 times ibias.
 
 Layout
 ------
