@@ -74,6 +74,81 @@ Quad Vbc at the LO peaks
 Mixer input compression at cold
    The model bench gave ip1db of -27.68 dBm at fast_wcs_cold, where the LNA's voltage gain to rfm is 9.58 and the mixer's fitted saturation voltage was 0.199 V against 0.237 V at tt. The RF pair's linear range is its current times its degeneration (about 16 ohm against an re of about 10 ohm), and its constant-gm current is 84% of typical at -20 C. ib_mix is now built like the tripler's output, 2.5 core units and 7 units of the Vbe current. In the mixer block run at fast_wcs_cold the saturation voltage went to 0.240 V and the mixer gain from -1.07 to -0.77 dB, and at slow_bcs_hot the gain went from -2.78 to -3.27 dB. ip1db is now -26.91 dBm at fast_wcs_cold and cg_mixer 8.61 dB at slow_bcs_hot. Taking 7.5 units of gate off the core's pg node left its start-up underdamped: bias_ringing_step reached 13.3% at typical_cold_high, 12.7% at slow_cold_high and 5.6% at fast_wcs_cold. A larger or smaller CZ did not help (11.7 to 14.2%). CG at 29, 36 and 45 um gave 2.43, 0.36 and 0.71% at fast_wcs_cold, and CG is now 36 um a side. The ringing does not fall steadily with CG, so the core's start-up margin is thin.
 
+Gain spread over the crossings
+   With its LO held at 0.15 to 0.19 V a side (a copy of the mixer bench with the LO port driven through 1 ohm and -40 dBm at 60.25 GHz, runs of 2026-12-21), the mixer's gain from rfm to ifm was -3.62 to -3.33 dB at x01, -1.98 to -1.81 dB at tt and -0.90 to -0.84 dB at x16. With the LNA's gain to rfm of 11.5 dB at x01 and 19.2 dB at x16 (64 GHz) the mixer-output gain would have spanned about 7.9 to 18.4 dB, against a window of 10 to 18.5 dB. The gain is about RL / (re + RD) less the quad's switching loss. The RF pair's current is flat over temperature, so re rises by about a fifth at 85 C, and the slow HBTs lose most in the quad when hot. The rppd corner cancels between RL and RD only in part, because 8.8 ohm of each 25 ohm RD is contact resistance that does not follow the sheet.
+   Attempt 1: RD1 and RD2 in rhigh (34 by 0.5 um, 25 ohm at 27 C) in place of rppd. rhigh falls by 2300 ppm/K and its sheet moves by 25% at the corners, so the degeneration is about a third lower hot with bcs passives and a third higher cold with wcs passives. The gain was -2.38 to -2.10 dB at x01, -1.95 to -1.78 dB at tt, -2.21 to -2.14 dB at x16, -0.90 to -0.86 dB at x06 and -2.09 to -1.93 dB at x08. The spread from x01 to x16 was gone, but x01 still sat near 9.2 dB at 64 GHz.
+   Attempt 2: the loads lengthened from 1.4 to 1.6 um (54 to 61 ohm). The gain was -1.40 to -1.12 dB at x01, -1.22 to -1.15 dB at x16 and +0.06 to +0.09 dB at 0.15 and 0.17 V at x06, which left x01 at about 10.0 dB at 64 GHz.
+   Attempt 3, kept: the loads at 1.64 um (62 ohm). The mixer draws 4.9 mA at tt with a load drop of 0.149 V, and the quad's forward Vbc with 0.19 V of LO is at most 0.29 V (x06). With the LNA's gain at the band edges from the lna bench added to the mixer's own, the mixer-output gain runs from about 10.2 dB (x01, 64 GHz, 0.15 V of LO) to about 18.3 dB (x06 and x16, 64 GHz, 0.19 V), and about 15.8 dB at tt. At -27 dBm the mixer's own gain falls by 0.38 dB at x16 against 0.45 dB before, and the RF path's by 0.71 dB against 0.79 dB, because the degeneration is larger there. Where the degeneration is smallest (bcs passives, 85 C) the loss grows, to 0.43 dB at fast_hot against 0.34 dB, where the LNA's gain is lower. The channel benches, whose level loop has not yet settled in their 10 ns, give 10.9 and 10.4 dB at x01 (57.25 and 64 GHz, LO still rising from 0.09 to 0.12 V and 0.14 to 0.18 V a side), 18.0 and 19.3 dB at x16 (LO falling from 0.20 to 0.17 V and 0.41 to 0.33 V) and 16.7 dB at tt (runs of 2026-12-21). At x16 and 64 GHz the quad's forward Vbc reaches 0.52 V in that run, with the LO at twice its held level.
+
+   .. list-table:: Mixer gain from rfm to ifm (dB) at 0.15, 0.17 and 0.19 V of LO a side, and its loss at -27 dBm with 0.17 V
+      :header-rows: 1
+
+      * - corner
+        - before
+        - attempt 1
+        - attempt 3
+        - loss at -27 dBm, before and attempt 3
+      * - tt
+        - -1.98, -1.90, -1.81
+        - -1.95, -1.86, -1.78
+        - -0.78, -0.70, -0.61
+        - 0.28, 0.29
+      * - slow_cold
+        - -1.63, -1.51, -1.37
+        -
+        - -1.60, -1.47, -1.33
+        - 0.16, 0.14
+      * - fast_hot
+        - -2.44, -2.36, -2.30
+        -
+        - +0.21, +0.30, +0.36
+        - 0.34, 0.43
+      * - x01
+        - -3.62, -3.46, -3.33
+        - -2.38, -2.22, -2.10
+        - -1.22, -1.06, -0.93
+        - 0.13, 0.15
+      * - x02
+        - -3.61, -3.46, -3.33
+        -
+        - -1.21, -1.05, -0.92
+        - 0.14, 0.17
+      * - x05
+        -
+        -
+        - +0.23, +0.26, +0.28
+        - not run, 0.35
+      * - x06
+        -
+        - -0.90, -0.87, -0.86
+        - +0.24, +0.27, +0.28
+        - not run, 0.36
+      * - x08
+        -
+        - -2.09, -2.01, -1.93
+        -
+        -
+      * - x11
+        -
+        -
+        - -1.88, -1.70, -1.55
+        -
+      * - x13
+        -
+        -
+        - +0.20, +0.29, +0.35
+        - not run, 0.42
+      * - x15
+        - -0.90, -0.87, -0.83
+        -
+        - -1.03, -0.99, -0.95
+        - 0.44, 0.37
+      * - x16
+        - -0.90, -0.87, -0.84
+        - -2.21, -2.18, -2.14
+        - -1.03, -1.00, -0.96
+        - 0.45, 0.38
+
 LO chain
 --------
 

@@ -107,15 +107,16 @@ C {sg13g2_pr/npn13G2.sym} 240 100 0 1 {name=QRF2 model=npn13G2 spiceprefix=X Nx=
 C {lab_pin.sym} 220 100 0 0 {name=l16 lab=gnd}
 T {rf pair: low current
 density for headroom} -90 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -220 190 0 0 {name=RD1 w=8e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 220 190 0 0 {name=RD2 w=8e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {degeneration for
-the input 1 dB point} -90 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -220 190 0 0 {name=RD1 w=34e-6 l=0.5e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 220 190 0 0 {name=RD2 w=34e-6 l=0.5e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+T {rhigh: less degeneration
+hot and at bcs, where
+the gain is short} -90 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 310 0 0 {name=RT w=16e-6 l=1.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {tail: 0.14 V at 5 mA} 15 365 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 480 -260 0 0 {name=RLP w=8e-6 l=1.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 580 -260 0 0 {name=RLN w=8e-6 l=1.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {loads: 0.14 V
+C {sg13g2_pr/rppd.sym} 480 -260 0 0 {name=RLP w=8e-6 l=1.64e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 580 -260 0 0 {name=RLN w=8e-6 l=1.64e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {loads: 0.15 V
 at 2.5 mA} 690 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 640 -90 0 0 {name=CIFN model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 T {lo and rf
