@@ -65,8 +65,8 @@ Mixer
 LO too weak in the mixer bench
    Driven through 200 ohm alone, the quad's input capacitance left 0.05 V at lo_p. A bare coil gave LO peaks of vcc + 0.29 V from the harmonics and a Vbc of 0.5 V. The bench now drives the port through a 70 pH tank with 50 fF to vcc.
 
-Conversion gain (open)
-   The conversion gain from rfm to ifm is -1.9 dB at tt in the mixer bench against a plan value of -1 dB. The load is held by its drop and the quad's Vbc, and less degeneration costs the input 1 dB point. The channel meets its row with margin, and the plan target stays on the pending list.
+Conversion gain
+   The conversion gain from rfm to ifm was -1.9 dB at tt in the mixer bench against a plan value of -1 dB, since the load was held by its drop and the quad's Vbc, and less degeneration cost the input 1 dB point. With the rhigh degeneration and 62 ohm loads below it is -0.78 dB at tt, with a load drop of 0.151 V and 4.96 mA (mixer bench, run of 2026-12-21).
 
 Quad Vbc at the LO peaks
    With its bases on the LO port at vcc, the quad reached a forward Vbc of 0.41 V at tt and 0.43 V at fast_hot in the channel bench, because the LO port swung from 1.597 to 2.053 V about a 1.80 V mean while ifm_p fell to 1.654 V. Four attempts were made on the channel bench. The new bias alone gave 0.401 V at tt and 0.426 V at 85 C with bcs resistors, the largest value falling in the first LO cycles, 13 mV above the steady state. About 780 ohm of rppd damping across the LO tank cut the LO spread to 0.098 to 0.171 V, because the LO amplifier runs near the edge of limiting, and it was dropped. The quad's bases were then coupled to the LO port through 0.6 pF a side and fed from quad_bias, a constant-gm drop of about 65 mV below vcc that tracks the load drop over temperature, which gave 0.300 V at tt. A diode (QD) above the copy transistor QQ brought QQ's Vce from 1.49 V to about 0.7 V. The channel now gives 0.27, 0.33 and 0.30 V at tt, slow_cold and fast_hot (channel runs on the extracted LO core), and at most 0.35 V at the crossings.
@@ -78,7 +78,7 @@ Gain spread over the crossings
    With its LO held at 0.15 to 0.19 V a side (a copy of the mixer bench with the LO port driven through 1 ohm and -40 dBm at 60.25 GHz, runs of 2026-12-21), the mixer's gain from rfm to ifm was -3.62 to -3.33 dB at x01, -1.98 to -1.81 dB at tt and -0.90 to -0.84 dB at x16. With the LNA's gain to rfm of 11.5 dB at x01 and 19.2 dB at x16 (64 GHz) the mixer-output gain would have spanned about 7.9 to 18.4 dB, against a window of 10 to 18.5 dB. The gain is about RL / (re + RD) less the quad's switching loss. The RF pair's current is flat over temperature, so re rises by about a fifth at 85 C, and the slow HBTs lose most in the quad when hot. The rppd corner cancels between RL and RD only in part, because 8.8 ohm of each 25 ohm RD is contact resistance that does not follow the sheet.
    Attempt 1: RD1 and RD2 in rhigh (34 by 0.5 um, 25 ohm at 27 C) in place of rppd. rhigh falls by 2300 ppm/K and its sheet moves by 25% at the corners, so the degeneration is about a third lower hot with bcs passives and a third higher cold with wcs passives. The gain was -2.38 to -2.10 dB at x01, -1.95 to -1.78 dB at tt, -2.21 to -2.14 dB at x16, -0.90 to -0.86 dB at x06 and -2.09 to -1.93 dB at x08. The spread from x01 to x16 was gone, but x01 still sat near 9.2 dB at 64 GHz.
    Attempt 2: the loads lengthened from 1.4 to 1.6 um (54 to 61 ohm). The gain was -1.40 to -1.12 dB at x01, -1.22 to -1.15 dB at x16 and +0.06 to +0.09 dB at 0.15 and 0.17 V at x06, which left x01 at about 10.0 dB at 64 GHz.
-   Attempt 3, kept: the loads at 1.64 um (62 ohm). The mixer draws 4.9 mA at tt with a load drop of 0.149 V, and the quad's forward Vbc with 0.19 V of LO is at most 0.29 V (x06). With the LNA's gain at the band edges from the lna bench added to the mixer's own, the mixer-output gain runs from about 10.2 dB (x01, 64 GHz, 0.15 V of LO) to about 18.3 dB (x06 and x16, 64 GHz, 0.19 V), and about 15.8 dB at tt. At -27 dBm the mixer's own gain falls by 0.38 dB at x16 against 0.45 dB before, and the RF path's by 0.71 dB against 0.79 dB, because the degeneration is larger there. Where the degeneration is smallest (bcs passives, 85 C) the loss grows, to 0.43 dB at fast_hot against 0.34 dB, where the LNA's gain is lower. The channel benches, whose level loop has not yet settled in their 10 ns, give 10.9 and 10.4 dB at x01 (57.25 and 64 GHz, LO still rising from 0.09 to 0.12 V and 0.14 to 0.18 V a side), 18.0 and 19.3 dB at x16 (LO falling from 0.20 to 0.17 V and 0.41 to 0.33 V) and 16.7 dB at tt (runs of 2026-12-21). At x16 and 64 GHz the quad's forward Vbc reaches 0.52 V in that run, with the LO at twice its held level.
+   Attempt 3, kept: the loads at 1.64 um (62 ohm). The mixer draws 4.9 mA at tt with a load drop of 0.149 V, and the quad's forward Vbc with 0.19 V of LO is at most 0.29 V (x06). With the LNA's gain at the band edges from the lna bench added to the mixer's own, the mixer-output gain runs from about 10.2 dB (x01, 64 GHz, 0.15 V of LO) to about 18.3 dB (x06 and x16, 64 GHz, 0.19 V), and about 15.8 dB at tt. x08 and x14 come to about 18.2 and 18.1 dB. At -27 dBm the mixer's own gain falls by 0.38 dB at x16 against 0.45 dB before, and the RF path's by 0.71 dB against 0.79 dB, because the degeneration is larger there. Where the degeneration is smallest (bcs passives, 85 C) the loss grows, to 0.43 dB at fast_hot against 0.34 dB, where the LNA's gain is lower. The channel benches, whose level loop has not yet settled in their 10 ns, give 10.9 and 10.4 dB at x01 (57.25 and 64 GHz, LO still rising from 0.09 to 0.12 V and 0.14 to 0.18 V a side), 18.0 and 19.3 dB at x16 (LO falling from 0.20 to 0.17 V and 0.41 to 0.33 V) and 16.7 dB at tt (runs of 2026-12-21). At x16 and 64 GHz the quad's forward Vbc reaches 0.52 V in that run, with the LO at twice its held level.
 
    .. list-table:: Mixer gain from rfm to ifm (dB) at 0.15, 0.17 and 0.19 V of LO a side, and its loss at -27 dBm with 0.17 V
       :header-rows: 1
@@ -126,8 +126,8 @@ Gain spread over the crossings
       * - x08
         -
         - -2.09, -2.01, -1.93
-        -
-        -
+        - -0.90, -0.81, -0.74
+        - not run, 0.51
       * - x11
         -
         -
@@ -138,6 +138,11 @@ Gain spread over the crossings
         -
         - +0.20, +0.29, +0.35
         - not run, 0.42
+      * - x14
+        -
+        -
+        - +0.21, +0.30, +0.36
+        - not run, 0.43
       * - x15
         - -0.90, -0.87, -0.83
         -
