@@ -57,7 +57,7 @@ sim: netlists layout rtl
 # with the LO 3 dB low, each block's shortest bench (and the IF amplifier's distortion bench, sized at
 # slow process, 1.14 V and 85 C) and the model
 CROSSED_CORNERS := x01,x02,x03,x04,x05,x06,x07,x08,x09,x10,x11,x12,x13,x14,x15,x16
-CROSSED_BENCHES := channel channel_57 channel_64 channel_lo3 lochain bias_startup lna mixer ifamp_loop ifamp detector testmode model
+CROSSED_BENCHES := channel channel_57 channel_64 channel_lo3 lochain lochain_low lochain_high lochain_high_weak lo_loop_step bias_startup lna mixer ifamp_loop ifamp detector testmode lo_screen model
 
 crossed: netlists layout model rtl
 	signoff sim crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 --out build/crossed $(if $(JOBS),-j $(JOBS))

@@ -15,7 +15,7 @@ Block diagram
   20 GHz       40 GHz tank   60 GHz tanks                          tone ─[switch]─────┘
  sclk sdi sen rst_n ──[test port]── det_en, tone_en; sdo                 ┤├ : MIM capacitor
 
-The LNA is two cascode common-emitter stages on npn13G2. The tripler is an npn13G2 pair driven into limiting by the 20 GHz LO, with a 40 GHz tank at its common node that holds the even harmonics down and a 60 GHz band-pass load. The LO amplifier is a differential cascode with a second 60 GHz tank. The mixer is a double-balanced Gilbert cell with resistive loads, and the IF amplifier is a two-stage Miller OTA in sg13_lv MOS with capacitive feedback (closed-loop gain near 14 dB) and continuous-time common-mode feedback. Its inputs are biased through MOS pseudo-resistors whose gates follow a common-mode servo. The servo is proportional, with a loop gain of 0.5 to 1.3 (ifamp_servo bench), so it cuts the drift of the inputs under gate leakage and does not hold them at its tap: they settle at 0.591, 0.552 and 0.630 V at tt, slow_cold and fast_hot, 21 to 43 mV above the tap (ifamp_loop bench, schematic). The loop and HD3 rows are taken at that level. One Delta-Vbe over R bias block feeds every block. The tripler and the LO amplifier are drawn as a common-centroid core.
+The LNA is two cascode common-emitter stages on npn13G2. The tripler is an npn13G2 pair driven into limiting by the 20 GHz LO, with a 40 GHz tank at its common node that holds the even harmonics down and a 60 GHz band-pass load. The LO amplifier is a differential cascode with a second 60 GHz tank. A level loop compares the detector's output with a reference that follows the detector's own offset and sets the LO amplifier's bias, so that the LO at the mixer stays near 0.17 V peak a side over the band. The mixer is a double-balanced Gilbert cell with resistive loads, and the IF amplifier is a two-stage Miller OTA in sg13_lv MOS with capacitive feedback (closed-loop gain near 14 dB) and continuous-time common-mode feedback. Its inputs are biased through MOS pseudo-resistors whose gates follow a common-mode servo. The servo is proportional, with a loop gain of 0.5 to 1.3 (ifamp_servo bench), so it cuts the drift of the inputs under gate leakage and does not hold them at its tap: they settle at 0.591, 0.552 and 0.630 V at tt, slow_cold and fast_hot, 21 to 43 mV above the tap (ifamp_loop bench, schematic). The loop and HD3 rows are taken at that level. One Delta-Vbe over R bias block feeds every block. The tripler and the LO amplifier are drawn as a common-centroid core.
 
 Pins
 ----
@@ -99,10 +99,18 @@ Operating conditions
      -
      - -40 dBm at 60.25 GHz
      -
-   * - LO input
+   * - LO input level
+     - -3 dBm a side
+     - 0 dBm a side
      -
-     - 0 dBm a side at 20 GHz
-     -
+   * - LO input frequency
+     - 19 GHz
+     - 20 GHz
+     - 21.33 GHz
+   * - RF input frequency
+     - 57 GHz
+     - 60.25 GHz
+     - 64 GHz
 
 Figures are given at three corners: tt (typical process, 1.8 V and 1.2 V, 27 C), slow_cold (slow process and passives, 1.71 V and 1.14 V, -20 C) and fast_hot (fast process and passives, 1.89 V and 1.26 V, 85 C). Gains are output voltage over the available source voltage (half the source EMF), untrimmed.
 
@@ -174,14 +182,15 @@ The test port is an 8-bit shift register clocked by the rising edge of sclk whil
 
 A word is sent most significant bit first, with sclk at most 10 MHz. sen falls at least 50 ns before the first rising edge of sclk, sdi changes while sclk is low, and sen rises with sclk low at least 50 ns after the eighth rising edge. sdo shows bit 7 of the shift register, so the previous word comes out bit 7 first while the new one is shifted in, read just before each rising edge of sclk. A word without the key 1010 leaves both test controls low. ``doc/test_port.rst`` gives the port's timing, reset and flow.
 
-A production test runs as follows:
+A production test runs as follows. Each step has a limit that holds at the three corners of the sign-off run, read from the row named.
 
-1. Power up and raise vcc_ok as in normal operation, and apply the 20 GHz LO.
-2. Write 1010_0001 to route the detector to atest, and read atest with a meter of 1 Mohm and 20 pF. Its level rises with the LO amplitude at the mixer's LO port (detector row).
-3. Write 1010_0011 to add the tester tone, wait 0.1 ms, because the step on the tone node settles through the IF amplifier, and read the 1 MHz tone at if_p and if_n (tone_gain and testmode_tone_gain rows, 0 dB design value).
-4. Write 0000_0000 or pulse rst_n low to return to normal operation.
+1. Power up and raise vcc_ok as in normal operation, then read the vcc current with no 20 GHz applied. The LO level loop then drives its control to the top of its range.
+2. Apply the 20 GHz LO at 0 dBm a side and read the vcc current again. The current must not rise by more than 0.4 mA (lo_screen row: a good chain lets it fall, by 0.74 mA at tt, and a chain with the LO amplifier's tail at half its current makes it rise by 0.6 to 1.1 mA). At the crossing of slow MOS, slow HBTs, low-resistance passives, 1.71 V and 85 C a good chain makes it rise by 0.9 mA, so this limit does not hold over the whole operating range and a tester must apply it at typical conditions.
+3. Write 1010_0001 to route the detector to atest, and read atest with a meter of 1 Mohm and 20 pF. With the loop locked, det sits at the loop's reference, between 0.5 and 0.9 V at every corner, so this step shows that the detector, the loop and the switch work, not the LO's strength.
+4. Write 1010_0011 to add the tester tone, wait 0.1 ms, because the step on the tone node settles through the IF amplifier, and read the 1 MHz tone at if_p and if_n. Its gain from the tone pin must lie within -3 to 3 dB (testmode_tone_gain row, -0.1 dB at every corner).
+5. Write 0000_0000 or pulse rst_n low to return to normal operation, and check that sdo returned the previous word.
 
 Model
 -----
 
-The Verilog-A model (``model/*.va``, compiled by OpenVAF with ``make model``) is one module a block: the LNA (gain, tanh compression, input and output resistance), the LO chain (the 20, 40 and 60 GHz terms at each side as Chebyshev polynomials of the normalised LO input), the mixer (the RF input times a tanh switching function of the LO, with tanh compression and its output pole), the IF amplifier (input capacitance, gain, lower corner and two upper poles as RC sections, tanh output compression, tone input), the detector (offset and slope on the LO peak amplitude with its time constant) and the two test switches. ``model/sustrio_model.spice`` joins them with the ports of sustrio. Every parameter is fitted by ``scripts/model.py params`` from block runs of the product's cells at the same corner, inside the bench that uses it. The model does not hold vcc_ok, and starts in the working state that the precharge sets up.
+The Verilog-A model (``model/*.va``, compiled by OpenVAF with ``make model``) is one module a block: the LNA (gain, tanh compression, input and output resistance), the LO chain (the 20, 40 and 60 GHz terms at each side as Chebyshev polynomials of the normalised LO input), the mixer (the RF input times a tanh switching function of the LO, with tanh compression and its output pole), the IF amplifier (input capacitance, gain, lower corner and two upper poles as RC sections, tanh output compression, tone input), the detector (offset and slope on the LO peak amplitude with its time constant) and the two test switches. ``model/sustrio_model.spice`` joins them with the ports of sustrio. Every parameter is fitted by ``scripts/model.py params`` from block runs of the product's cells at the same corner, inside the bench that uses it, with two exceptions: the LNA model's output tank is fixed at 60.25 GHz with Q = 3, so that the harmonics of its own compression do not reach the mixer model's, and the LO chain's block run includes the level loop as the product has it. The LNA's input resistance is fitted from rf_in in its block run. Compression is fitted by least squares over drives of -30 to -21 dBm for the LNA and the mixer and over three drives for the IF amplifier, and the agreement bench compares the model's gain fall at -27 and -23 dBm with the transistor channel's. The model does not hold vcc_ok, and starts in the working state that the precharge sets up.

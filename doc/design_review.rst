@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan, and a second reading of the plan added four cases. The first landing of the channel was then reviewed as a design, and the revised bias that this asked for was reviewed once more. Each finding is kept here with the run that covers it in this project. A fix that falls short of its plan target is named with its figures on the pending list.
+The plan was reviewed before any design work by reviewers who had only the specification and the plan, and a second reading of the plan added four cases. The first landing of the channel was then reviewed as a design, and the revised bias that this asked for was reviewed once more. The landings that closed the corners, drew the LO core and brought the model were reviewed as a design too, together with the plan for gain over the band and the crossed set. Each finding is kept here with the run that covers it in this project. A fix that falls short of its plan target is named with its figures on the pending list.
 
 Plan review
 -----------
@@ -195,7 +195,7 @@ Found during design
    * - D1
      - fatal
      - The input pair's gate leakage (22 pA at tt, 170 pA at fast_hot) cannot pass through diode-connected pseudo-resistors of at least 5 Gohm at a small drop. After 20 ms idle the gates sat at 0.26 V and the output collapsed at tt.
-     - Pseudo-resistor gates driven from source followers, with a slow common-mode servo that holds the gates 41 mV below the reference. The pseudo-resistance falls to 0.13 to 1.25 Gohm, below the planned 5 Gohm, which stays open in the design failures.
+     - Pseudo-resistor gates driven from source followers, with a slow proportional common-mode servo whose tap sits 41 mV below the reference, so that the gates settle 21 to 43 mV above the tap. The pseudo-resistance falls to 0.13 to 1.25 Gohm, below the planned 5 Gohm, which stays open in the design failures.
      - ifamp_settle bench (project row ifamp_settle, 20 ms idle at every corner)
    * - D2
      - serious
@@ -237,3 +237,68 @@ Found during design
      - At fast transistors, wcs passives, 1.89 V and -20 C the LNA's gain to rfm is 19.6 dB and the mixer's constant-gm current is 84% of typical, so the mixer's input compressed first and the model's ip1db was -27.68 dBm against -27 dBm, while every locked corner passed.
      - The mixer's RF pair takes a current flat over temperature, made like the tripler's (2.5 core units and 7 units of Vbe over R), and the bias core's gate capacitor grows to 36 um a side to keep its start-up damped.
      - model bench at the crossings (ip1db row), channel bench at the crossings (cg_mixer row, lowest at slow_bcs_hot), bias_startup at the crossings (ringing rows)
+
+Review of the corners, the drawn LO core, the model and the test port
+---------------------------------------------------------------------
+
+The landings that closed the corners, drew the LO core and brought the model, the test port and the datasheet were reviewed as a design, with whole-channel runs at crossings, band edges and drive levels that the project did not run then. The plan for gain over the range was reviewed by hand calculation before any of it was built (G1, G3 and G5 below). The figures in the last column come from the runs named there, on the design of this document.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Tag
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - serious
+     - The mixer-output gain spread from 6.6 to 19.5 dB over crossings of the kit's independent corners and the band edges, because the LO at the mixer moved from 0.073 to 0.30 V peak and the LNA's gain from 10.8 to 20.1 dB. At 64 GHz with fast HBTs, wcs passives, 1.89 V and -20 C the quad's forward Vbc reached 0.41 V.
+     - A level loop from the detector to the LO amplifier's bias (lo_loop), with the LO chain's coils moved to 60 and 62 pH. The LNA's stages take a current that rises with temperature, and the mixer's degeneration is rhigh, whose fall with temperature and low resistance corner offsets the pair's re. Band-edge rows and a crossed set of sixteen crossings. The loop holds the LO at 57.25, 60.25 and 64 GHz at tt and slow_cold and at 57.25 and 60.25 GHz at fast_hot. At 64 GHz its range falls short at fast_hot (0.255 V with the control at zero) and at slow_cold with the 20 GHz at -3 dBm (0.137 V), because it moves only the LO amplifier's base bias. These rows and the gain window over the crossings are open on the pending list.
+     - lochain, lochain_low, lochain_high and lochain_high_weak (rows lo_level, lo_level_low, lo_level_high, lo_level_high_weak, lo_loop_range_low, lo_loop_range_high), channel_57 and channel_64 (rows cg_mixer_57, cg_mixer_64) at every corner, the crossed set in the crossed corners document
+   * - W2
+     - serious
+     - The ip1db row rested on tanh fits through one large-drive point, and no row compared the model's compression with the transistors. The LNA's input resistance was set, not fitted.
+     - The LNA's and the mixer's compression are fitted by least squares over drives of -30 to -21 dBm, the IF amplifier's over three drives, and the LNA's input resistance is fitted from its block run. The LNA model carries an output tank (60.25 GHz, Q = 3, fixed values) so that its own harmonics do not reach the mixer's compression. A compression agreement row compares the fall of the mixer-output gain from -40 dBm at -27 and -23 dBm, model against the transistor channel.
+     - agreement bench (row compression_agreement) at every corner; model bench (ip1db) at the crossings
+   * - W3
+     - serious
+     - The production test did not screen the LO chain's strength, because the detector's absolute reading spans more over the corners than a 6 dB weaker LO moves it, and with the level loop in, det shows the loop's reference.
+     - The screen reads the fall of the vcc current when the 20 GHz is applied: without it the loop drives its control to the top, and a good chain needs little of it. A planted fault draws the LO amplifier's tail resistor at half its width inside the drawn cell. The limit of -0.4 mA separates a good chain from the fault at the three corners, but at x01 a good chain reads -0.90 mA, so no single limit holds over the crossed set (open). The screen of the RF path follows the quadrature channel.
+     - lo_screen bench (row lo_screen) at every corner and the fault tests/faults/loamp_tail_half.patch
+   * - W4
+     - moderate
+     - The IF amplifier's gate servo had a loop gain near 0.5 to 1.3, ifamp_loop held the gates at the servo's target through chokes, and HD3 was read before the servo acted. The input pair's tail sink was not checked for headroom, and at slow_cold and at slow MOS, 1.14 V and 85 C it sat in triode.
+     - The servo is described as proportional, with its loop gain, and the loop, HD3 and noise benches find the gate level where the part settles and run there. The OTA's tail is four times wider, its loads and second stage 1.5 times, its input pair 200/0.45 um, and the cascode bias higher, so the tail stays above its saturation voltage at every crossing.
+     - ifamp_loop (rows ifamp_pm, cmfb_pm, ifamp_tail_margin) at every corner and over the sixteen crossings, ifamp (ifamp_hd3), ifamp_servo
+   * - W5
+     - minor
+     - signoff's table said "met on the schematic" for rows whose benches simulate the extracted tripler and LO amplifier.
+     - No key changes the label: the tool marks a row schematic when any cell its bench simulates is a schematic. A run folder's cells.spice holds the extracted cells. Kept as a 'tool:' row on the pending list.
+     - the tool row on the pending list
+   * - W6
+     - minor
+     - The channel bench wrote every node, 180 MB a run.
+     - The channel decks save only the nodes that the measurement reads, which it lists from a run folder (`scripts/measure.py saves`); 11 MB a run at tt with the same figures.
+     - channel benches
+   * - W7
+     - minor
+     - A clean-clone CI run took far longer than the README said. The detector bench spent most of its time on the meter's settling at 60 GHz steps, and the model and agreement benches repeated their block runs.
+     - The detector bench runs each LO level for 6 ns with the meter started at its settled level (318 to 77 CPU-s at tt, the step 1.0 mV higher). The model and agreement benches cannot be merged, because a command bench's figures carry its own name and the locked rows name both, so the model's sweep is shortened instead. The README's times come from the clean-clone CI run that it names.
+     - README, Verification
+   * - G1
+     - serious
+     - De-Q'ing the LO tanks for the band would need 2.7 times their current, which breaks the power row in a quadrature channel.
+     - The tanks keep Q = 12 and the level loop raises the LO amplifier's current only where the tank falls short. The LO chain draws 6.76 mA at tt at 60 GHz against 7.21 mA before.
+     - lochain bench (chain current), channel bench (power row)
+   * - G3
+     - serious
+     - At slow MOS, slow HBTs, low-resistance passives, 1.71 V and 85 C the mixer-output gain was 2.9 dB short of 10 dB at the band edges.
+     - The LNA's stage current rises with temperature and its tanks are retuned (gain to rfm 11.5 to 19.2 dB over the crossings and the band, 7.7 dB of spread against 9.3), and the mixer's own spread is 1.6 dB in place of 2.7. Estimated from the lna and mixer benches, the mixer-output gain spans about 10.2 to 18.3 dB with a held LO; the crossed channel runs that would confirm it are on the pending list.
+     - lna bench (gain at 57.25, 60.25 and 64 GHz, lna_s11) over the crossings; channel_57 and channel_64 at every corner
+   * - G5
+     - serious
+     - Above about 18.5 dB of mixer-output gain the RF path's own compression takes ip1db under -27 dBm.
+     - The gain window's ceiling is 18.5 dB, and ip1db from the model must be at least -26 dBm at every crossing.
+     - model bench at the crossings

@@ -1,41 +1,41 @@
 # Sustrio
 
-Sustrio is a 60 GHz direct-conversion receive channel for the contactless vital-sign radar of a bedside monitor, on IHP SG13G2. A 60 GHz echo at the 50 ohm antenna port is amplified by a two-stage HBT LNA and converted to a differential IF of 100 kHz to 20 MHz by a double-balanced Gilbert mixer. The mixer's LO is made on chip from an external 20 GHz synthesizer by a subharmonic frequency tripler, an npn13G2 pair driven into limiting with a 40 GHz tank at its common node and a 60 GHz band-pass load, followed by a 60 GHz LO amplifier. The tripler and the LO amplifier are drawn in layout as a common-centroid core. A capacitively coupled IF amplifier in sg13_lv MOS follows the mixer. An emitter-follower detector watches the LO amplitude, and two test switches route it to an analog test pin and inject a tester tone into the IF amplifier.
+Sustrio is a 60 GHz direct-conversion receive channel for the contactless vital-sign radar of a bedside monitor, on IHP SG13G2. A 60 GHz echo at the 50 ohm antenna port is amplified by a two-stage HBT LNA and converted to a differential IF of 100 kHz to 20 MHz by a double-balanced Gilbert mixer. The mixer's LO is made on chip from an external 20 GHz synthesizer by a subharmonic frequency tripler, an npn13G2 pair driven into limiting with a 40 GHz tank at its common node and a 60 GHz band-pass load, followed by a 60 GHz LO amplifier. The tripler and the LO amplifier are drawn in layout as a common-centroid core. A capacitively coupled IF amplifier in sg13_lv MOS follows the mixer. An emitter-follower detector watches the LO amplitude at the mixer, and a level loop compares it with a reference and sets the LO amplifier's bias, so that the LO holds its level over the band (57 to 64 GHz, from a synthesizer at 19 to 21.33 GHz) and the corners. Two test switches route the detector to an analog test pin and inject a tester tone into the IF amplifier.
 
 ```
                  LNA                      mixer                      IF amplifier
 rf_in ─┤├─[CE cascode]─[CE cascode]─┤├─ rfm ─[RF pair + quad]─ ifm ─┤├─[Miller OTA, CMFB]── if_p / if_n
                                              │ lo_p / lo_n (DC at vcc)               ▲
 lo_in_p/n ─┤├─[tripler]─┤├─[LO amplifier]────┴──[detector]──[switch]── atest        │
- 20 GHz       40 GHz tank   60 GHz tanks                          tone ─[switch]─────┘
-                                                          det_en, tone_en, vcc_ok ─┘
+ 20 GHz       40 GHz tank   60 GHz tanks ▲              │         tone ─[switch]─────┘
+                                         └──[level loop]┘          det_en, tone_en, vcc_ok ─┘
 ```
 
 The RF blocks run from vcc = 1.8 V and the IF amplifier from vdd_if = 1.2 V, each within 5%, from -20 to 85 C. Every block is transistor level on the kit's devices. One Delta-Vbe over R bias block feeds them all: constant-gm currents for the LNA, the detector and the IF amplifier, and currents flat over temperature for the LO chain and the mixer, none of them following vcc. The coils are a lumped subcircuit with Q = 12 at each coil's own working frequency, since the kit has no inductor model.
 
 ## Results
 
-Figures from `signoff run signoff/sustrio.toml` and `signoff run signoff/lo_core.toml` (runs of 2026-12-21). The tripler and the LO amplifier are simulated as extracted from their layout (capacitance only) in every bench, and every other block as its schematic with estimated wire loads. The channel gain and compression come from the Verilog-A model, whose parameters are fitted from block runs at the same corner. Where a row has mismatch samples the worst sample is given. The datasheet, `doc/datasheet.rst`, gives every figure with the run that made it, the curves, the pins and the test port's sequence.
+Figures from `signoff run signoff/sustrio.toml` and `signoff run signoff/lo_core.toml` on this tree (runs of 2026-12-21). The tripler and the LO amplifier are simulated as extracted from their layout (capacitance only) in every bench, and every other block as its schematic with estimated wire loads. The channel gain and compression come from the Verilog-A model, whose parameters are fitted from block runs at the same corner. Where a row has mismatch samples the worst sample is given. The datasheet, `doc/datasheet.rst`, gives every figure with the run that made it, the curves, the pins and the test port's sequence.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| channel_typical: conversion gain to the mixer output, 250 MHz IF | at least 8 dB | 14.8 | | | met |
-| cg_mixer: the same at every corner | at least 8 dB | 14.8 | 13.7 | 15.1 | met, extracted LO core |
-| vce_max: largest HBT collector-emitter voltage | at most 1.5 V | 1.25 | 1.19 | 1.35 | met, extracted LO core |
-| power, both supplies | at most 70 mW | 42.2 | | | met |
-| hrr2: second-harmonic rejection at the LO amplifier output | at least 25 dB | 40.1 | 39.8 | 39.9 | met, extracted |
-| hrr2_mismatch: the same, 20 samples at tt | at least 25 dB | 39.1 worst | | | met, extracted |
-| hrr1: fundamental rejection (stretch) | at least 30 dB | 45.5 | 44.1 | 40.2 | met, extracted |
-| lna_nf: LNA noise figure (stretch) | at most 7 dB | 4.5 | 5.2 | 3.9 | met, schematic |
-| ifamp_hd3: HD3 at 0.8 Vpp, 2 MHz | at most -60 dBc | -76.6 | -80.0 | -72.3 | met, schematic |
-| ifamp_pm: differential loop phase margin | at least 60 deg | 69.7 | 70.3 | 69.5 | met, schematic |
-| cmfb_pm: common-mode loop phase margin | at least 45 deg | 78.5 | 67.2 | 79.6 | met, schematic |
-| ifamp_startup: error 50 us after the vdd_if ramp | at most 50 mV | 0.6 | 6.5 | 12.4 | met, schematic |
-| detector: det step for a 6 dB LO step, read at atest | at least 40 mV | 50.4 | 47.1 | 50.2 | met, schematic |
-| hrr2 in signoff/lo_core.toml, the drawn core alone | at least 25 dB | 40.1 | 39.8 | 39.9 | met, extracted; DRC and LVS clean |
-| channel_cg: channel gain at a 20 MHz IF | at least 20 dB | 28.1 | 26.9 | 28.4 | met, model |
-| ip1db: input 1 dB compression point | at least -27 dBm | -23.4 | -22.4 | -23.2 | met, model |
-| model_agreement: model against transistors, mixer output at 250 MHz | at most 1.0 dB | 0.44 | 0.50 | 0.41 | met, model and extracted LO core |
+| channel_typical: conversion gain to the mixer output, 250 MHz IF | at least 8 dB | 16.6 | | | met |
+| cg_mixer: the same at every corner | at least 8 dB | 16.6 | 13.6 | 18.5 | met, extracted LO core |
+| vce_max: largest HBT collector-emitter voltage | at most 1.5 V | 1.26 | 1.18 | 1.35 | met, extracted LO core |
+| power, both supplies | at most 70 mW | 41.6 | | | met |
+| hrr2: second-harmonic rejection at the LO amplifier output | at least 25 dB | 39.7 | 39.2 | 40.6 | met, extracted |
+| hrr2_mismatch: the same, 20 samples at tt | at least 25 dB | 38.2 worst | | | met, extracted |
+| hrr1: fundamental rejection (stretch) | at least 30 dB | 46.5 | 44.3 | 41.1 | met, extracted |
+| lna_nf: LNA noise figure (stretch) | at most 7 dB | 4.4 | 5.3 | 3.9 | met, schematic |
+| ifamp_hd3: HD3 at 0.8 Vpp, 2 MHz | at most -60 dBc | -74.4 | -77.3 | -71.4 | met, schematic |
+| ifamp_pm: differential loop phase margin | at least 60 deg | 68.2 | 68.8 | 68.1 | met, schematic |
+| cmfb_pm: common-mode loop phase margin | at least 45 deg | 55.6 | 57.2 | 56.8 | met, schematic |
+| ifamp_startup: error 50 us after the vdd_if ramp | at most 50 mV | 5.3 | 2.2 | 19.3 | met, schematic |
+| detector: det step for a 6 dB LO step, read at atest | at least 40 mV | 51.3 | 50.5 | 51.2 | met, schematic |
+| hrr2 in signoff/lo_core.toml, the drawn core alone | at least 25 dB | 39.7 | 39.2 | 40.6 | met, extracted; DRC and LVS clean |
+| channel_cg: channel gain at a 20 MHz IF | at least 20 dB | 29.8 | 26.6 | 32.0 | met, model |
+| ip1db: input 1 dB compression point | at least -27 dBm | -24.4 | -23.1 | -25.4 | met, model |
+| model_agreement: model against transistors, mixer output at 250 MHz | at most 1.0 dB | 0.54 | 0.72 | 0.47 | met, model and extracted LO core |
 | logic_bench: failed checks of the test port around the model | 0 | 0 | | | met, RTL and model |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | met, RTL in Icarus |
 | flow_routed: routing, DRC and antenna violations | 0 | 0 | | | met, routed test port |
@@ -45,26 +45,38 @@ The project's own rows:
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| vbc_max: largest forward HBT base-collector voltage | at most 0.4 V | 0.27 | 0.33 | 0.28 | met |
-| channel_if_cm: IF output common mode in the channel run | 0.5 to 0.7 V | 0.60 | 0.55 | 0.64 | met |
-| lo_spur: rest at lo_p off the 20 GHz harmonics | at most -30 dB | -47.4 | -52.1 | -50.3 | met, extracted |
-| trip_regulator, loamp_regulator: overshoot after a 20 uA load step | at most 10% | 0.8, 1.5 | 0.1, 1.0 | 1.6, 2.1 | met, extracted |
+| cg_mixer_57, cg_mixer_64: mixer-output gain at 57.25 and 64 GHz | at least 10 dB | 16.5, 16.2 | 13.6, 12.9 | 18.4, 18.4 | met |
+| lo_level: LO at the mixer, peak a side, 60 GHz, loop closed | 0.15 to 0.19 V | 0.171 | 0.163 | 0.177 | met |
+| lo_level_low: the same at 57.24 GHz | 0.15 to 0.19 V | 0.163 | 0.157 | 0.169 | met |
+| lo_level_high: the same at 63.99 GHz | 0.15 to 0.19 V | 0.181 | 0.151 | 0.258 | open at fast_hot |
+| lo_level_high_weak: the same with the 20 GHz at -3 dBm | 0.15 to 0.19 V | 0.178 | 0.138 | 0.222 | open at slow_cold and fast_hot |
+| lo_loop_range_low, lo_loop_range_high: control left to spare at 57.24 and 63.99 GHz | at least 25% | 39, 85 | 44, 9 | 20, 100 | open at fast_hot (low) and slow_cold (high) |
+| lo_loop_overshoot, lo_loop_settle: det after a step of the loop's reference | at most 20%, 20 ns | 9.5, 7.7 | 1.9, 8.9 | 6.9, 7.5 | met |
+| lo_loop_startup: LO pull-in after power-up, 20 GHz applied before and after | at most 10% | 0.75 | 0.10 | 0.06 | met |
+| compression_agreement: gain fall at -27 and -23 dBm, model against transistors | at most 0.5 dB | 0.06 | 0.11 | 0.02 | met, model and extracted LO core |
+| lna_s11: worst input match over 57 to 64 GHz | at most -10 dB | -16.3 | -16.3 | -14.0 | met |
+| lo_screen: fall of the vcc current when the 20 GHz is applied | at least -0.4 mA | 0.98 | 0.24 | 1.21 | met |
+| vbc_max: largest forward HBT base-collector voltage | at most 0.4 V | 0.26 | 0.30 | 0.28 | met |
+| channel_if_cm: IF output common mode in the channel run | 0.5 to 0.7 V | 0.60 | 0.56 | 0.65 | met |
+| lo_spur: rest at lo_p off the 20 GHz harmonics | at most -30 dB | -47.3 | -53.7 | -49.1 | met, extracted |
+| trip_regulator, loamp_regulator: overshoot after a 20 uA load step | at most 10% | 0.8, 0.0 | 0.1, 0.0 | 1.6, 0.1 | met, extracted |
 | bias_startup_step, _fast, _slow: bias error 5 us after a vcc step, 1 us and 1 ms ramps | at most 2% | under 0.001 | under 0.001 | under 0.001 | met |
 | bias_ringing_step, _fast: dip below the settled bias current | at most 1% | under 0.01 | under 0.02 | under 0.001 | met |
 | bias_startup_draw: start-up circuit current once running | at most 2 uA | 0.49 | 0.37 | 0.58 | met |
-| ifamp_startup_vcc_last: start-up error with vcc ramped last | at most 50 mV | 0.6 | 6.5 | 12.4 | met |
-| ifamp_startup_mismatch: start-up error, 10 samples at tt | at most 50 mV | 10.7 worst | | | met |
-| ifamp_vccramp: start-up error with a 1 ms vcc ramp | at most 50 mV | 4.7 | 1.1 | 15.9 | met |
-| ifamp_settle: error after 20 ms idle | at most 50 mV | 0.2 | 9.9 | 12.4 | met |
-| ifamp_recovery_gain: pilot gain change 50 us after an echo and a vcc step | within 1 dB | -0.37 | -0.22 | -0.32 | met |
-| ifamp_recovery_cm: output common-mode error at the same times | at most 50 mV | 8.7 | 2.6 | 18.1 | met |
+| ifamp_tail_margin: input pair's tail sink above its saturation voltage | at least 0 mV | 104 | 45 | 158 | met |
+| ifamp_startup_vcc_last: start-up error with vcc ramped last | at most 50 mV | 5.3 | 2.1 | 19.3 | met |
+| ifamp_startup_mismatch: start-up error, 10 samples at tt | at most 50 mV | 15.6 worst | | | met |
+| ifamp_vccramp: start-up error with a 1 ms vcc ramp | at most 50 mV | 11.2 | 3.7 | 24.5 | met |
+| ifamp_settle: error after 20 ms idle | at most 50 mV | 4.7 | 3.7 | 19.7 | met |
+| ifamp_recovery_gain: pilot gain change 50 us after an echo and a vcc step | within 1 dB | -0.06 | -0.02 | -0.15 | met |
+| ifamp_recovery_cm: output common-mode error at the same times | at most 50 mV | 18.7 | 9.9 | 28.5 | met |
 | ifamp_servo_overshoot: gate servo overshoot after a 100 pA leakage step | at most 10% | under 0.001 | under 0.001 | under 0.001 | met |
-| ifamp_servo_settle: gate servo settling after the same step | at most 10 ms | 0.40 | 1.14 | 0.16 | met |
-| tone_gain: tester tone to the IF output | -3 to 3 dB | -0.10 | -0.08 | -0.10 | met |
-| testmode_tone_gain: the same on the whole channel, set by the test port's RTL | -3 to 3 dB | -0.09 | -0.08 | -0.09 | met, extracted LO core |
+| ifamp_servo_settle: gate servo settling after the same step | at most 10 ms | 0.46 | 0.90 | 0.22 | met |
+| tone_gain: tester tone to the IF output | -3 to 3 dB | -0.08 | -0.07 | -0.07 | met |
+| testmode_tone_gain: the same on the whole channel, set by the test port's RTL | -3 to 3 dB | -0.08 | -0.07 | -0.07 | met, extracted LO core |
 | testmode_atest: atest against det in test mode, 1 Mohm and 20 pF meter | at most 2 mV | 0.14 | 0.62 | 0.07 | met, extracted LO core |
 
-Every row that the benches of `make crossed` print also holds at the eight crossings of process, supply, temperature and passives that it runs, ip1db by 0.09 dB at fast_wcs_cold. The mismatch samples, ifamp_vccramp, ifamp_settle, the agreement and the logic benches are not run there. The mixer-output gain spans 8.6 to 19.4 dB over them, lowest with slow transistors, bcs passives and 85 C. The crossings, the command that ran them and their figures are in `doc/corners.rst`. The IF amplifier's input noise, its pseudo-resistance and a few other plan targets are not met, and stand with their figures in `signoff/pending`.
+The level loop holds the LO at the mixer within 0.15 to 0.19 V at 57.25 and 60.25 GHz at the three corners and at 64 GHz at tt and slow_cold, but it moves only the LO amplifier's base bias: at 64 GHz at fast_hot the LO amplifier's current cannot fall below what the lo3 peaks rectify into it, and with the 20 GHz at -3 dBm at slow_cold the control reaches the top of its range. These four rows are open on `signoff/pending`, so `signoff run signoff/sustrio.toml` ends SIGNOFF OPEN. The crossings of the kit's independent corners and what was run there are in `doc/corners.rst`. Over them the level loop's set point moves with temperature (0.143 to 0.201 V at 60 GHz), and the mixer-output gain window of 10 to 18.5 dB is estimated from the lna and mixer benches and not yet confirmed by channel runs, so both stand on `signoff/pending` with their figures, as do the IF amplifier's input noise and pseudo-resistance.
 
 The drawn LO core (tripler above, LO amplifier below), from `make datasheet`:
 
@@ -81,7 +93,7 @@ make signoff    # every bench at every corner, on the extracted LO core
 make datasheet  # the datasheet's curves and figure table, from the last make signoff
 ```
 
-`make sim BENCH=lochain CORNER=slow_cold` runs one bench at one corner while designing. `make model` compiles the Verilog-A model and `make rtl` lints and compiles the test port. `make layout` draws the LO core into build/layout, and `signoff run signoff/lo_core.toml` checks it in DRC and LVS and runs its hrr2 row. `make crossed` runs the block benches, the channel and the model at the crossings (36 minutes with `JOBS=2`, 69 CPU-minutes). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, and `SIGNOFF OPEN` means that everything that failed is on the pending list.
+`make sim BENCH=lochain CORNER=slow_cold` runs one bench at one corner while designing. `make model` compiles the Verilog-A model and `make rtl` lints and compiles the test port. `make layout` draws the LO core into build/layout, and `signoff run signoff/lo_core.toml` checks it in DRC and LVS and runs its hrr2 row. `make crossed` runs the channel at 57.25, 60.25 and 64 GHz and with the LO 3 dB low, the LO chain at the band edges, each block's shortest bench and the model at the sixteen crossings of `crossed/crossed.toml`, about 30 CPU-minutes a crossing, so plan for more than an hour on 8 cores (`JOBS=8`). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, and `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Repository
 
@@ -112,6 +124,7 @@ make datasheet  # the datasheet's curves and figure table, from the last make si
 | ifamp_fb | xschem | ifm_p ifm_n tone_in gp gn fb_p fb_n ref pre pre_b hold hold_b ibias vdd_if gnd |
 | ifamp | xschem | ifm_p ifm_n tone_in if_p if_n vcc_ok vdd_if gnd ibias |
 | detector | xschem | lo_p lo_n det vcc gnd bias |
+| lo_loop | xschem | det ib ctl vcc vdd_if gnd |
 | test_switch | xschem | in out en vdd_if gnd |
 | bias | xschem | ib_lna ib_trip ib_loamp ib_mix ib_det ib_if vcc vdd_if gnd |
 | lo_chain | SPICE | lo_in_p lo_in_n lo_p lo_n vcc gnd ib_trip ib_loamp |
@@ -119,9 +132,11 @@ make datasheet  # the datasheet's curves and figure table, from the last make si
 | test_port | SystemVerilog | sclk sdi sen rst_n sdo det_en tone_en |
 | sustrio_model | SPICE of Verilog-A modules | the ports of sustrio |
 
-The bias block is a Delta-Vbe over R core (npn13G2 1x and 8x over 5.4 kohm of rppd) with a start-up circuit and cascoded hv PMOS outputs from vcc. At 27 C it sources 100 uA into each RF block's bias pin, where a diode-connected npn13G2 copies it into the block's own tails and base feeds, and 20 uA into the IF amplifier's ibias pin. ib_lna, ib_det and ib_if are constant-gm currents (84 and 119.5 uA at -20 and 85 C), so that a gain set by an rppd load holds over temperature and the resistor corner. ib_trip, ib_loamp and ib_mix are flat over temperature, because the LO chain's limiting amplitude is a current times a coil's impedance, and the linear range of the mixer's lightly degenerated RF pair is its current times its degeneration, which a constant-gm current lets fall at cold. The mixer's quad takes the LO through 0.6 pF a side, with its bases a drop of about 65 mV below vcc made from the same current as the loads' drop, so that the LO peaks leave its base-collector junctions under 0.4 V forward.
+The bias block is a Delta-Vbe over R core (npn13G2 1x and 8x over 5.4 kohm of rppd) with a start-up circuit and cascoded hv PMOS outputs from vcc. At 27 C it sources 100 uA into each RF block's bias pin, where a diode-connected npn13G2 copies it into the block's own tails and base feeds, and 20 uA into the IF amplifier's ibias pin. ib_lna, ib_det and ib_if are constant-gm currents (84 and 119.5 uA at -20 and 85 C), so that a gain set by an rppd load holds over temperature and the resistor corner. ib_trip, ib_loamp and ib_mix are flat over temperature, because the LO chain's limiting amplitude is a current times a coil's impedance, and the linear range of the mixer's lightly degenerated RF pair is its current times its degeneration, which a constant-gm current lets fall at cold. Inside the LNA a resistor from the bias pin to ground takes 55% of ib_lna at 27 C and less when hot, so the LNA's stages run at about half their typical current at -20 C and 1.6 times at 85 C. That narrows the LNA's gain spread, because its gain at 60 GHz rises with the transistors' speed, which is highest when they are cold. The mixer's quad takes the LO through 0.6 pF a side, with its bases a drop of about 65 mV below vcc made from the same current as the loads' drop, so that the LO peaks leave its base-collector junctions under 0.4 V forward.
 
 The IF amplifier is the OTA, its feedback network ifamp_fb (input and feedback capacitors, pseudo-resistors with their gate servo, precharge and output shorts, tone capacitor, reference) and the power-on timer. The loop and noise benches instantiate ota and ifamp_fb as they stand in the product.
+
+The LO level loop (lo_loop) holds the LO at the mixer near 0.17 V peak a side. A replica of the detector's follower at no LO, its divider and a flat step current make a reference that follows the detector's own offset over temperature, and a two-stage Miller integrator on vdd_if compares det with it and sets a control current of 0 to about 330 uA into the LO amplifier's bias pin, whose base bias and tail follow it. ib_loamp feeds the loop, not the LO amplifier. The integrator crosses over near 40 MHz, so that a step settles in about 10 ns and the loop's rows can be simulated at 60 GHz steps. With no 20 GHz at the input the loop drives its control to the top of its range.
 
 The tripler's tail coil sits between tail_top and tail_bot, and its 60 GHz load coils and the LO amplifier's tank coils run from lo3 and from lo_p and lo_n to vcc, all in lo_chain, so that the two drawn cells hold no coils. Their pins are on TopMetal2 at the cell edge. `doc/lo_core.rst` describes the layout.
 
@@ -156,6 +171,6 @@ vcc_ok is raised by the controller once both supplies are within 5%. The IF ampl
 | reset | logic_reset | `benches/test_port_reset.sv` in Icarus, 26 checks after reset | 1 | 1 s | 1 s |
 | flow | flow_routed, flow_setup, flow_hold | `scripts/flow.py`: the kit's OpenROAD flow, fill, the platform's full KLayout deck and OpenROAD timing at the slow and fast corners | 1 | 95 s | 95 s |
 
-Four faults are planted in copies of the project by the [[fault]] entries: the OTA's Miller capacitors drawn at a tenth of their area (`tests/faults/miller_cap_tenth.patch`, caught by ifamp_pm), the IF amplifier's input and feedback capacitors swapped (`tests/faults/if_caps_swapped.patch`, caught by channel_cg through the ifamp block run that feeds the model), the test port's key compared on bits 3:0 (`tests/faults/key_wrong_bits.patch`, caught by logic_bench and, built into the RTL of the test-mode run, by testmode_tone_gain) and an off-by-one in the layout script's pair placement (`tests/faults/row_half_off_by_one.patch`, caught by LVS).
+Five faults are planted in copies of the project by the [[fault]] entries: the OTA's Miller capacitors drawn at a tenth of their area (`tests/faults/miller_cap_tenth.patch`, caught by ifamp_pm), the IF amplifier's input and feedback capacitors swapped (`tests/faults/if_caps_swapped.patch`, caught by channel_cg through the ifamp block run that feeds the model), the test port's key compared on bits 3:0 (`tests/faults/key_wrong_bits.patch`, caught by logic_bench and, built into the RTL of the test-mode run, by testmode_tone_gain) an off-by-one in the layout script's pair placement (`tests/faults/row_half_off_by_one.patch`, caught by LVS), and the LO amplifier's tail resistor drawn at half its width in the layout script and the schematic (`tests/faults/loamp_tail_half.patch`, caught by lo_screen through the extracted cell).
 
 `make test` runs the tests of the project's own measurements and fits (the channel measurement, the model's fits, the logic bench's checks, the reset test's and the flow's report readers, the datasheet's noise estimate), on inputs with known answers and on broken inputs. The design review of the plan, of the first landing, of the revised bias and of the cases found since is in `doc/design_review.rst`, and the failures met on the way, with their causes and fixes, in `doc/failures.rst`.
