@@ -1,576 +1,507 @@
 Crossed corners
 ===============
 
-The locked corners (tt, slow_cold and fast_hot) join slow process with cold and low supply, and fast process with hot and high supply. Every figure must also hold where the specified ranges cross the other way. The channel bench and the shortest bench of each block are run at eight such crossings by
-
-.. code-block:: none
-
-   make crossed JOBS=2
-
-which runs ``signoff sim crossed/crossed.toml`` with the benches listed in the Makefile at the corners below, with no mismatch samples. ``crossed/crossed.toml`` includes the sign-off configuration and adds these corners, so that the locked corners stay as they are. The figures here come from the run of 2026-12-21 on the design as committed with this document (the tripler and the LO amplifier extracted from their layout, every other block as its schematic, the model with its parameters from block runs at each crossing), and took 36 minutes of wall time and 69 CPU-minutes on two cores.
+The locked corners (tt, slow_cold and fast_hot) join slow MOS, slow HBTs and high-resistance passives with cold and low supply, and the fast ones with hot and high supply. The kit's MOS, HBT and passive corners are independent of each other and of both supplies and temperature, so every figure must also hold where these cross. ``crossed/crossed.toml`` includes the sign-off configuration and adds sixteen crossings, a two-level fraction over six factors in which every pair of factors meets in all four combinations: MOS (ss, ff), HBT (wcs, bcs), passives (res and cap together, bcs or wcs), vcc (1.71, 1.89 V), vdd_if (1.14, 1.26 V) and temperature (-20, 85 C). With each factor coded -1 or +1 in that order of levels, temperature is the negative product of the MOS, HBT and passive levels and vdd_if the product of the HBT, passive and vcc levels, which puts the weakest crossing (x01) and the strongest (x16) in the set.
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
-     - transistors
-     - resistors and capacitors
-     - vcc, vdd_if (V)
+   * - crossing
+     - MOS
+     - HBT
+     - passives
+     - vcc (V)
+     - vdd_if (V)
      - temperature (C)
-   * - slow_cold_high
-     - ss, hbt wcs
+   * - x01
+     - ss
      - wcs
-     - 1.89, 1.26
-     - -20
-   * - fast_hot_low
-     - ff, hbt bcs
      - bcs
-     - 1.71, 1.14
+     - 1.71
+     - 1.14
      - 85
-   * - slow_hot_low
-     - ss, hbt wcs
+   * - x02
+     - ss
      - wcs
-     - 1.71, 1.14
-     - 85
-   * - typical_cold_high
-     - tt
-     - typical
-     - 1.89, 1.26
-     - -20
-   * - slow_bcs_cold
-     - ss, hbt wcs
      - bcs
-     - 1.71, 1.14
+     - 1.89
+     - 1.26
+     - 85
+   * - x03
+     - ss
+     - wcs
+     - wcs
+     - 1.71
+     - 1.26
      - -20
-   * - slow_bcs_hot
-     - ss, hbt wcs
+   * - x04
+     - ss
+     - wcs
+     - wcs
+     - 1.89
+     - 1.14
+     - -20
+   * - x05
+     - ss
      - bcs
-     - 1.89, 1.26
-     - 85
-   * - fast_wcs_cold
-     - ff, hbt bcs
-     - wcs
-     - 1.89, 1.26
+     - bcs
+     - 1.71
+     - 1.26
      - -20
-   * - fast_wcs_hot
-     - ff, hbt bcs
+   * - x06
+     - ss
+     - bcs
+     - bcs
+     - 1.89
+     - 1.14
+     - -20
+   * - x07
+     - ss
+     - bcs
      - wcs
-     - 1.71, 1.14
+     - 1.71
+     - 1.14
      - 85
+   * - x08
+     - ss
+     - bcs
+     - wcs
+     - 1.89
+     - 1.26
+     - 85
+   * - x09
+     - ff
+     - wcs
+     - bcs
+     - 1.71
+     - 1.14
+     - -20
+   * - x10
+     - ff
+     - wcs
+     - bcs
+     - 1.89
+     - 1.26
+     - -20
+   * - x11
+     - ff
+     - wcs
+     - wcs
+     - 1.71
+     - 1.26
+     - 85
+   * - x12
+     - ff
+     - wcs
+     - wcs
+     - 1.89
+     - 1.14
+     - 85
+   * - x13
+     - ff
+     - bcs
+     - bcs
+     - 1.71
+     - 1.26
+     - 85
+   * - x14
+     - ff
+     - bcs
+     - bcs
+     - 1.89
+     - 1.14
+     - 85
+   * - x15
+     - ff
+     - bcs
+     - wcs
+     - 1.71
+     - 1.14
+     - -20
+   * - x16
+     - ff
+     - bcs
+     - wcs
+     - 1.89
+     - 1.26
+     - -20
 
-Every row of the sign-off configuration that these benches print is met at every crossing. The mixer-output gain spans 8.6 to 19.4 dB over them, and 13.7 to 15.1 dB over the locked corners. It is lowest with slow transistors at 85 C, where the LNA's gain falls with the transistors' speed at 60 GHz although its currents follow the bias, and the mixer's flat current gives a little less gain than a constant-gm one would.
+``make crossed JOBS=8`` runs the channel at 57.25, 60.25 and 64 GHz and with the 20 GHz at -3 dBm, the LO chain at 60 GHz and at both band edges, each block's shortest bench and the model at every crossing, with no mismatch samples. That is about 30 CPU-minutes a crossing, because the level loop needs 24 ns of LO chain and 22 ns of channel at 60 GHz steps to pull in. The whole command was not run for this document. The figures below come from the runs named in each section, all of 2026-12-21, made with ``signoff sim crossed/crossed.toml BENCH --corner ... --samples 0`` unless a section says otherwise.
 
-The model bench takes its parameters from block runs at each crossing and gives:
+LO chain at 60 GHz
+------------------
+
+The lochain bench at all sixteen crossings, on the design of this document except for the mixer's RF pair and the IF amplifier, which changed after this run and do not load the LO port differently. LO is the 60 GHz line at the mixer's port, peak a side, with the level loop closed. Spare is the share of the loop's largest control current not in use.
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
-     - channel_cg (dB)
-     - ip1db (dBm)
-   * - slow_cold_high
-     - 27.216
-     - -22.532
-   * - fast_hot_low
-     - 28.170
-     - -23.029
-   * - slow_hot_low
-     - 22.487
-     - -19.590
-   * - typical_cold_high
-     - 29.596
-     - -24.299
-   * - slow_bcs_cold
-     - 25.428
-     - -20.963
-   * - slow_bcs_hot
-     - 21.775
-     - -18.742
-   * - fast_wcs_cold
-     - 32.856
-     - -26.912
-   * - fast_wcs_hot
-     - 29.752
-     - -24.583
-
-channel_cg holds its 20 dB everywhere, and ip1db is lowest at fast_wcs_cold, 0.09 dB inside its -27 dBm. There the LNA's gain to rfm is highest (19.7 dB in the lna bench against 16.3 dB at tt), because its gain at 60 GHz rises with the transistors' speed, and the mixer's input compresses first. With a constant-gm current in the mixer's RF pair this crossing gave -27.68 dBm, because the pair's linear range fell with its current at -20 C, so the pair now takes a current flat over temperature (design review, D9).
-
-Channel
--------
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - cg_mixer (dB)
-     - vce_max (V)
-     - vbc_max (V)
-     - power (mW)
-     - IF common mode (V)
-   * - slow_cold_high
-     - 14.0
-     - 1.340
-     - 0.251
-     - 37.7
-     - 0.619
-   * - fast_hot_low
-     - 14.9
-     - 1.195
-     - 0.259
-     - 47.4
-     - 0.576
-   * - slow_hot_low
-     - 9.4
-     - 1.163
-     - 0.154
-     - 37.0
-     - 0.554
-   * - typical_cold_high
-     - 16.2
-     - 1.348
-     - 0.300
-     - 42.3
-     - 0.618
-   * - slow_bcs_cold
-     - 12.2
-     - 1.196
-     - 0.330
-     - 38.4
-     - 0.541
-   * - slow_bcs_hot
-     - 8.6
-     - 1.319
-     - 0.177
-     - 50.7
-     - 0.629
-   * - fast_wcs_cold
-     - 19.4
-     - 1.328
-     - 0.329
-     - 40.2
-     - 0.616
-   * - fast_wcs_hot
-     - 16.5
-     - 1.148
-     - 0.262
-     - 40.1
-     - 0.574
-
-LO chain
---------
-
-The lochain bench runs the extracted tripler and LO amplifier, and the bias_loops bench steps the load on their two shunt regulators. The LO at lo_p is lowest at slow_hot_low, where the flat current meets the highest resistor values and the lowest supply. The regulators take their feed from vcc through a resistor and hold their output only as well as one shunt transistor can, so the LO chain still follows vcc a little: at slow_cold lo_p rises from 0.169 to 0.186 V and the bench's supply current from 9.22 to 9.76 mA over 1.71 to 1.89 V (``signoff sim signoff/sustrio.toml lochain --corner slow_cold --at vdd=1.71,1.89``, run of 2026-12-21).
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
+   * - crossing
+     - LO (V)
+     - lo3 (V)
      - hrr2 (dB)
      - hrr1 (dB)
-     - lo_p (V peak)
-     - lo_spur (dB)
-     - largest Vce (V)
-     - largest Vbc (V)
-     - trip_regulator (%)
-     - loamp_regulator (%)
-   * - slow_cold_high
-     - 40.2
-     - 44.4
-     - 0.187
-     - -51.6
-     - 1.339
+     - Vbc max (V)
+     - Vce max (V)
+     - spare (%)
+     - LO chain (mA)
+   * - x01
+     - 0.183
+     - 0.114
+     - 42.1
+     - 40.4
+     - 0.198
+     - 1.158
+     - 21
+     - 7.72
+   * - x02
+     - 0.191
+     - 0.120
+     - 41.7
+     - 40.6
      - 0.197
-     - 0.8
-     - 1.4
-   * - fast_hot_low
-     - 39.8
-     - 40.4
-     - 0.145
-     - -51.1
+     - 1.313
+     - 45
+     - 8.20
+   * - x03
+     - 0.163
+     - 0.129
+     - 39.2
+     - 44.2
+     - 0.304
+     - 1.183
+     - 71
+     - 6.01
+   * - x04
+     - 0.168
+     - 0.136
+     - 39.1
+     - 44.5
+     - 0.188
+     - 1.337
+     - 78
+     - 6.38
+   * - x05
+     - 0.143
+     - 0.122
+     - 39.7
+     - 42.7
+     - 0.301
+     - 1.218
+     - 80
+     - 7.00
+   * - x06
+     - 0.147
+     - 0.125
+     - 39.5
+     - 42.4
+     - 0.192
+     - 1.376
+     - 85
+     - 7.45
+   * - x07
+     - 0.171
+     - 0.147
+     - 39.7
+     - 46.4
+     - 0.183
+     - 1.158
+     - 79
+     - 6.22
+   * - x08
+     - 0.173
+     - 0.152
+     - 39.5
+     - 46.5
+     - 0.185
+     - 1.321
+     - 88
+     - 6.56
+   * - x09
+     - 0.167
+     - 0.125
+     - 40.2
+     - 44.1
+     - 0.315
      - 1.187
-     - 0.166
-     - 0.7
-     - 1.6
-   * - slow_hot_low
-     - 38.8
-     - 40.5
-     - 0.126
-     - -56.9
-     - 1.162
-     - 0.133
-     - 0.1
-     - 0.6
-   * - typical_cold_high
-     - 40.3
-     - 46.3
-     - 0.202
-     - -46.1
-     - 1.346
-     - 0.222
-     - 1.3
-     - 2.1
-   * - slow_bcs_cold
+     - 71
+     - 7.04
+   * - x10
+     - 0.172
+     - 0.130
      - 40.0
-     - 43.5
-     - 0.158
-     - -47.4
-     - 1.193
-     - 0.327
-     - 0.3
-     - 1.7
-   * - slow_bcs_hot
-     - 39.9
-     - 40.4
-     - 0.145
-     - -52.2
-     - 1.318
-     - 0.151
-     - 0.9
-     - 1.6
-   * - fast_wcs_cold
+     - 44.0
+     - 0.186
+     - 1.343
+     - 80
+     - 7.50
+   * - x11
+     - 0.189
+     - 0.106
+     - 42.0
      - 39.7
-     - 47.1
-     - 0.216
-     - -47.5
-     - 1.328
      - 0.243
-     - 1.4
-     - 2.0
-   * - fast_wcs_hot
-     - 39.7
-     - 45.5
-     - 0.180
-     - -49.6
-     - 1.147
-     - 0.194
-     - 0.3
-     - 0.8
+     - 1.156
+     - 28
+     - 6.85
+   * - x12
+     - 0.201
+     - 0.113
+     - 41.9
+     - 40.3
+     - 0.209
+     - 1.311
+     - 39
+     - 7.27
+   * - x13
+     - 0.172
+     - 0.122
+     - 40.7
+     - 41.1
+     - 0.191
+     - 1.187
+     - 62
+     - 7.68
+   * - x14
+     - 0.201
+     - 0.127
+     - 41.2
+     - 40.9
+     - 0.223
+     - 1.346
+     - 55
+     - 8.52
+   * - x15
+     - 0.150
+     - 0.159
+     - 38.2
+     - 48.1
+     - 0.216
+     - 1.180
+     - 100
+     - 5.87
+   * - x16
+     - 0.165
+     - 0.164
+     - 38.5
+     - 47.9
+     - 0.184
+     - 1.339
+     - 100
+     - 6.34
 
-LNA and mixer
--------------
+hrr2 holds at least 38.2 dB, hrr1 its stretch 30 dB, and no HBT of the chain passes 0.32 V forward Vbc or 1.38 V Vce. The LO level misses its 0.15 to 0.19 V window at four crossings: 0.143 and 0.147 V at x05 and x06 (-20 C) and 0.201 V at x12 and x14 (85 C), because the loop's set point moves with temperature, and at x15 and x16 the control sits at zero, where the LO amplifier runs on what the lo3 peaks rectify. This stands on the pending list (plan:lo_level_crossings).
 
-The lna bench's largest forward Vbc (up to 0.67 V at slow_bcs_cold) falls in its compression sweep, at drives that put about 0.3 V on rfm, far above the channel's operating level. In the channel runs above no HBT exceeds 0.33 V.
+At 57.24 GHz (lochain_low, the same run, stopped after five crossings) the LO is 0.129, 0.156, 0.157, 0.161 and 0.138 V at x01 to x05, with 1%, 2%, 46%, 55% and 31% of the control to spare: at x01, x02 and x05 the loop is at the top of its range. A scratch run of lochain_high at x11 gave 0.103 V at 63.99 GHz with the control at its top.
+
+LNA
+---
+
+The lna bench at all sixteen crossings (the same run as the LO chain's above, with the mixer's RF input as the load before its degeneration became rhigh, which moves the LNA's gain by -0.12 dB at x01 and +0.05 dB at x16 at 60.25 GHz in the mixer bench's runs). Gain is to rfm, and S11 the worst over 57 to 64 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - gain at 57.25 GHz (dB)
+     - gain at 60.25 GHz (dB)
+     - gain at 64 GHz (dB)
+     - S11 (dB)
+     - NF (dB)
+   * - x01
+     - 12.7
+     - 12.3
+     - 11.5
+     - -11.6
+     - 5.95
+   * - x02
+     - 13.1
+     - 12.8
+     - 12.1
+     - -12.5
+     - 5.82
+   * - x03
+     - 14.3
+     - 14.4
+     - 13.9
+     - -16.3
+     - 5.35
+   * - x04
+     - 14.6
+     - 14.7
+     - 14.3
+     - -15.7
+     - 5.29
+   * - x05
+     - 17.0
+     - 17.6
+     - 17.9
+     - -11.2
+     - 3.68
+   * - x06
+     - 17.1
+     - 17.7
+     - 18.0
+     - -10.9
+     - 3.66
+   * - x07
+     - 18.4
+     - 18.7
+     - 18.6
+     - -14.6
+     - 3.75
+   * - x08
+     - 18.5
+     - 18.8
+     - 18.8
+     - -14.6
+     - 3.73
+   * - x09
+     - 13.6
+     - 13.6
+     - 13.1
+     - -16.7
+     - 5.38
+   * - x10
+     - 13.8
+     - 13.9
+     - 13.4
+     - -15.9
+     - 5.32
+   * - x11
+     - 13.9
+     - 13.6
+     - 12.8
+     - -12.2
+     - 5.69
+   * - x12
+     - 14.2
+     - 14.0
+     - 13.3
+     - -12.8
+     - 5.61
+   * - x13
+     - 17.4
+     - 17.5
+     - 17.4
+     - -13.9
+     - 3.87
+   * - x14
+     - 17.5
+     - 17.7
+     - 17.6
+     - -14.0
+     - 3.85
+   * - x15
+     - 17.9
+     - 18.6
+     - 19.1
+     - -10.9
+     - 3.65
+   * - x16
+     - 18.0
+     - 18.8
+     - 19.2
+     - -10.6
+     - 3.63
+
+The gain to rfm spans 11.5 to 19.2 dB over the crossings and the band, against 10.5 to 19.8 dB before the LNA's stage current was made to rise with temperature. S11 stays at or below -10.6 dB (x16) and the noise figure at or below 5.95 dB (x01).
+
+Mixer
+-----
+
+The mixer's own gain from rfm to ifm, with its LO port driven at a set level through a copy of the mixer bench (runs of 2026-12-21, a scratch deck that is not committed), on the present mixer with rhigh degeneration:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - LNA gain (dB)
-     - worst s11 (dB)
-     - NF (dB)
-     - output 1 dB point (V)
-     - mixer gain (dB)
-     - mixer Vbc at -27 dBm (V)
-   * - slow_cold_high
-     - 15.4
-     - -21.0
-     - 5.12
-     - 0.183
-     - -1.49
-     - 0.288
-   * - fast_hot_low
-     - 16.9
-     - -19.7
-     - 3.89
-     - 0.309
-     - -2.49
-     - 0.298
-   * - slow_hot_low
-     - 12.5
-     - -16.1
-     - 5.77
-     - 0.229
-     - -2.90
-     - 0.232
-   * - typical_cold_high
-     - 17.3
-     - -17.1
-     - 4.27
-     - 0.213
-     - -1.49
-     - 0.318
-   * - slow_bcs_cold
-     - 14.1
-     - -23.3
-     - 5.25
-     - 0.191
-     - -2.04
-     - 0.383
-   * - slow_bcs_hot
-     - 11.9
-     - -16.6
-     - 5.86
-     - 0.257
-     - -3.39
-     - 0.226
-   * - fast_wcs_cold
-     - 19.7
-     - -13.5
-     - 3.49
-     - 0.229
-     - -1.27
-     - 0.344
-   * - fast_wcs_hot
-     - 18.0
-     - -18.9
-     - 3.81
-     - 0.286
-     - -2.19
-     - 0.309
+     - gain at 0.15 / 0.17 / 0.19 V of LO (dB)
+     - gain fall at -27 dBm (dB)
+   * - tt
+     - -0.78 / -0.70 / -0.61
+     - 0.29
+   * - slow_cold
+     - -1.60 / -1.47 / -1.33
+     - 0.14
+   * - fast_hot
+     - 0.21 / 0.30 / 0.36
+     - 0.43
+   * - x01
+     - -1.22 / -1.06 / -0.93
+     - 0.15
+   * - x02
+     - -1.21 / -1.05 / -0.92
+     - 0.17
+   * - x05
+     - 0.23 / 0.26 / 0.28
+     - 0.35
+   * - x06
+     - 0.24 / 0.27 / 0.28
+     - 0.36
+   * - x08
+     - -0.90 / -0.81 / -0.74
+     - 0.51
+   * - x11
+     - -1.88 / -1.70 / -1.55
+     -
+   * - x13
+     - 0.20 / 0.29 / 0.35
+     - 0.42
+   * - x14
+     - 0.21 / 0.30 / 0.36
+     - 0.43
+   * - x15
+     - -1.03 / -0.99 / -0.95
+     - 0.37
+   * - x16
+     - -1.03 / -1.00 / -0.96
+     - 0.38
+
+Over the corners and crossings run both before and after the change (tt, slow_cold, fast_hot, x01, x02, x15 and x16) its spread at a held LO of 0.15 to 0.19 V is 2.0 dB, against 2.8 dB with rppd degeneration. x11 is the lowest run, at -1.88 dB with 0.15 V of LO.
+
+Mixer-output gain
+-----------------
+
+The channel benches at the three locked corners, from the sign-off run of 2026-12-21 on this design (mixer-output gain at a 250 MHz IF, -40 dBm, the LO loop closed, dB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 57.25 GHz
+     - 60.25 GHz
+     - 64 GHz
+     - vbc_max at 64 GHz (V)
+   * - tt
+     - 16.49
+     - 16.55
+     - 16.19
+     - 0.258
+   * - slow_cold
+     - 13.57
+     - 13.55
+     - 12.94
+     - 0.381
+   * - fast_hot
+     - 18.42
+     - 18.55
+     - 18.43
+     - 0.377
+
+At fast_hot the gain at 60.25 GHz is 0.05 dB above the 18.5 dB that the window allows. Over the crossings, the LNA's gain at each band edge added to the mixer's own gain at a held LO of 0.15 to 0.19 V gives an estimate of about 10.2 dB at x01 and 64 GHz and 18.3 dB at x06 and x16 and 64 GHz, inside the window by 0.2 dB at each end. The channel runs that would confirm it over the crossings were not made with the present design, and at the crossings where the loop's set point or range falls short (above) the LO is not held, so the window stands on the pending list (plan:gain_window). CHANNELX
+
+Model
+-----
+
+The model bench at x16 gives a channel gain of 32.05 dB at 20 MHz and an ip1db of -26.76 dBm, with the LNA's input resistance fitted at 69.4 ohm. That meets the specification's -27 dBm but not the -26 dBm that the gain window aims for (plan:ip1db_crossings). The other crossings were not run with the present design.
 
 IF amplifier
 ------------
 
-The recovery column is the larger change of the 2 MHz pilot gain after the echo and after the vcc step.
+ifamp_loop at all sixteen crossings, on the present OTA (runs of 2026-12-21 in a scratch copy of the crossed configuration): the input pair's tail sink is at least 23.1 mV above its saturation voltage (x01), the differential phase margin at least 64.0 degrees (x05), the common-mode phase margin at least 51.9 degrees (x06) and the loop gain at 2 MHz at least 30.0 dB (x07). The ifamp bench gives HD3 of -74.1, -75.6 and -70.7 dBc at x01, x07 and x11.
 
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - HD3 (dBc)
-     - mid-band gain (dB)
-     - 20 MHz gain (dB)
-     - ifamp_pm (deg)
-     - crossover (MHz)
-     - cmfb_pm (deg)
-     - start-up (mV)
-     - servo settling (ms)
-     - recovery gain (dB)
-     - tone gain (dB)
-   * - slow_cold_high
-     - -83.1
-     - 13.85
-     - 13.79
-     - 70.5
-     - 75.8
-     - 84.0
-     - 6.2
-     - 0.66
-     - -0.03
-     - -0.07
-   * - fast_hot_low
-     - -87.5
-     - 13.72
-     - 13.63
-     - 70.3
-     - 79.5
-     - 72.4
-     - 12.1
-     - 0.18
-     - -0.46
-     - -0.15
-   * - slow_hot_low
-     - -72.2
-     - 13.76
-     - 13.57
-     - 73.3
-     - 60.5
-     - 61.1
-     - 3.3
-     - 1.30
-     - -0.56
-     - -0.16
-   * - typical_cold_high
-     - -77.5
-     - 13.85
-     - 13.81
-     - 68.3
-     - 84.7
-     - 84.0
-     - 7.3
-     - 0.32
-     - -0.05
-     - -0.07
-   * - slow_bcs_cold
-     - -79.9
-     - 13.82
-     - 13.81
-     - 65.6
-     - 83.6
-     - 54.5
-     - 5.9
-     - 1.94
-     - -0.20
-     - -0.09
-   * - slow_bcs_hot
-     - -74.9
-     - 13.76
-     - 13.71
-     - 68.8
-     - 78.8
-     - 63.5
-     - 11.1
-     - 0.88
-     - -0.15
-     - -0.15
-   * - fast_wcs_cold
-     - -65.0
-     - 13.88
-     - 13.79
-     - 70.9
-     - 79.2
-     - 88.6
-     - 11.2
-     - 0.10
-     - -0.15
-     - -0.03
-   * - fast_wcs_hot
-     - -76.1
-     - 13.78
-     - 13.59
-     - 74.3
-     - 67.3
-     - 80.9
-     - 8.8
-     - 0.18
-     - -0.47
-     - -0.11
-
-Detector and bias
+Earlier crossings
 -----------------
 
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - detector step (mV)
-     - det low (V)
-     - det high (V)
-     - constant-gm output, ib_lna (uA)
-     - flat output, ib_trip (uA)
-     - ib_if (uA)
-     - start-up draw (uA)
-   * - slow_cold_high
-     - 49.7
-     - 0.706
-     - 0.756
-     - 76.4
-     - 90.6
-     - 15.3
-     - 0.54
-   * - fast_hot_low
-     - 50.4
-     - 0.658
-     - 0.708
-     - 132.7
-     - 109.8
-     - 26.6
-     - 0.44
-   * - slow_hot_low
-     - 45.3
-     - 0.647
-     - 0.693
-     - 108.3
-     - 90.4
-     - 21.7
-     - 0.33
-   * - typical_cold_high
-     - 52.3
-     - 0.712
-     - 0.764
-     - 84.1
-     - 99.5
-     - 16.8
-     - 0.62
-   * - slow_bcs_cold
-     - 47.2
-     - 0.586
-     - 0.635
-     - 92.7
-     - 109.1
-     - 18.5
-     - 0.37
-   * - slow_bcs_hot
-     - 45.7
-     - 0.756
-     - 0.802
-     - 131.9
-     - 111.3
-     - 26.4
-     - 0.45
-   * - fast_wcs_cold
-     - 54.6
-     - 0.720
-     - 0.775
-     - 76.7
-     - 90.9
-     - 15.4
-     - 0.72
-   * - fast_wcs_hot
-     - 49.9
-     - 0.663
-     - 0.713
-     - 109.2
-     - 89.7
-     - 21.8
-     - 0.44
-
-Test mode
----------
-
-The testmode bench runs the whole channel with the test port's RTL loading 1010_0011 after power-up, and reads the tester tone at the IF output and atest against det 0.1 ms later, with the LO off. Its figures at the eight crossings are:
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - tone gain (dB)
-     - tone with tone_en low (dB)
-     - det (V)
-     - atest error (mV)
-     - sdo read-back
-   * - slow_cold_high
-     - -0.07
-     - -185.0
-     - 0.678
-     - 0.27
-     - 163
-   * - fast_hot_low
-     - -0.15
-     - -70.1
-     - 0.630
-     - 0.08
-     - 163
-   * - slow_hot_low
-     - -0.16
-     - -101.6
-     - 0.623
-     - 0.25
-     - 163
-   * - typical_cold_high
-     - -0.07
-     - -132.1
-     - 0.681
-     - 0.13
-     - 163
-   * - slow_bcs_cold
-     - -0.09
-     - -158.5
-     - 0.558
-     - 0.59
-     - 163
-   * - slow_bcs_hot
-     - -0.15
-     - -103.2
-     - 0.732
-     - 0.16
-     - 163
-   * - fast_wcs_cold
-     - -0.01
-     - -113.6
-     - 0.687
-     - 0.08
-     - 163
-   * - fast_wcs_hot
-     - -0.11
-     - -70.0
-     - 0.635
-     - 0.08
-     - 163
-
-The read-back of 163 is 1010_0011, the word written before it.
-
-Before the repairs
-------------------
-
-The review of the first landing found the mixer-output gain at 4.8 dB at slow process, 1.71 V and 85 C (V6). Runs at these crossings during the rework found two more rows failing while the locked corners passed: the CMFB phase margin at 34.7 degrees at slow_bcs_cold on the first landing (where the LNA's gain was also down to 8.8 dB at slow_hot_low), and HD3 at -51.9 dBc at fast_hot_low and -58.5 dBc at slow_hot_low once the new bias was in. With the new bias the mixer-output gain was 8.24 dB at slow_bcs_hot before the LNA's bias was mended. The model bench, once it ran at the crossings, gave ip1db of -27.68 dBm at fast_wcs_cold while the mixer's RF pair took a constant-gm current. The causes and repairs are in the design failures, and the cases in the design review (V6, D4, D5, D8, D9).
+Before the level loop, eight crossings were run (slow_cold_high, fast_hot_low, slow_hot_low, typical_cold_high, slow_bcs_cold, slow_bcs_hot, fast_wcs_cold and fast_wcs_hot), which join two or three of the factors above at a time. The design review names them where a finding was covered there. They are replaced by the sixteen above, and their figures, which belong to the design before the loop, are kept in the history of this document.

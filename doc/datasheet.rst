@@ -193,4 +193,4 @@ A production test runs as follows. Each step has a limit that holds at the three
 Model
 -----
 
-The Verilog-A model (``model/*.va``, compiled by OpenVAF with ``make model``) is one module a block: the LNA (gain, tanh compression, input and output resistance), the LO chain (the 20, 40 and 60 GHz terms at each side as Chebyshev polynomials of the normalised LO input), the mixer (the RF input times a tanh switching function of the LO, with tanh compression and its output pole), the IF amplifier (input capacitance, gain, lower corner and two upper poles as RC sections, tanh output compression, tone input), the detector (offset and slope on the LO peak amplitude with its time constant) and the two test switches. ``model/sustrio_model.spice`` joins them with the ports of sustrio. Every parameter is fitted by ``scripts/model.py params`` from block runs of the product's cells at the same corner, inside the bench that uses it, with two exceptions: the LNA model's output tank is fixed at 60.25 GHz with Q = 3, so that the harmonics of its own compression do not reach the mixer model's, and the LO chain's block run includes the level loop as the product has it. The LNA's input resistance is fitted from rf_in in its block run. Compression is fitted by least squares over drives of -30 to -21 dBm for the LNA and the mixer and over three drives for the IF amplifier, and the agreement bench compares the model's gain fall at -27 and -23 dBm with the transistor channel's. The model does not hold vcc_ok, and starts in the working state that the precharge sets up.
+The Verilog-A model (``model/*.va``, compiled by OpenVAF with ``make model``) is one module a block: the LNA (gain, tanh compression, input and output resistance), the LO chain (the 20, 40 and 60 GHz terms at each side as Chebyshev polynomials of the normalised LO input), the mixer (the RF input times a tanh switching function of the LO, with tanh compression and its output pole), the IF amplifier (input capacitance, gain, lower corner and two upper poles as RC sections, tanh output compression, tone input), the detector (offset and slope on the LO peak amplitude with its time constant) and the two test switches. ``model/sustrio_model.spice`` joins them with the ports of sustrio. Every parameter is fitted by ``scripts/model.py params`` from block runs of the product's cells at the same corner, inside the bench that uses it, except the LNA model's output tank, which is fixed at 60.25 GHz with Q = 3 so that the harmonics of its own compression do not reach the mixer model's. The LO chain's block run includes the level loop as the product has it. The LNA's input resistance is fitted from rf_in in its block run. Compression is fitted by least squares over drives of -30 to -21 dBm for the LNA and the mixer and over three drives for the IF amplifier, and the agreement bench compares the model's gain fall at -27 and -23 dBm with the transistor channel's. The model does not hold vcc_ok, and starts in the working state that the precharge sets up.

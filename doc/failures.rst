@@ -33,6 +33,9 @@ Operating point at fast_hot
 IF amplifier found all-off in the channel run
    The channel's operating point put the IF amplifier in its all-off state, with the gates near 0.17 V and both outputs near 0 V, which a plain DC solution allows because the precharge acts only at power-up. The mixer output figure was still right, but the IF amplifier was no working load. The bench now starts the gates and outputs where the precharge leaves them, and the channel_if_cm row holds the output common mode between 0.5 and 0.7 V during the run.
 
+Channel read while the level loop pulled in
+   With the level loop in, the channel bench's 10 ns run started the loop's integrator from a fixed state and read the mixer output while the LO was still moving (lo_p from 0.247 to 0.21 V peak between 2 and 10 ns at tt, the integrator still 0.09 V from its final level). The runs are now 22 ns long and read over the last 8 ns, where det moves by under 3 mV at tt and under 0.1 mV at slow_cold.
+
 LNA
 ---
 
