@@ -489,7 +489,7 @@ The channel benches at the three locked corners, from the sign-off run of 2026-1
      - 18.43
      - 0.377
 
-At fast_hot the gain at 60.25 GHz is 0.05 dB above the 18.5 dB that the window allows. Over the crossings, the LNA's gain at each band edge added to the mixer's own gain at a held LO of 0.15 to 0.19 V gives an estimate of about 10.2 dB at x01 and 64 GHz and 18.3 dB at x06 and x16 and 64 GHz, inside the window by 0.2 dB at each end. The channel runs that would confirm it over the crossings were not made with the present design, and at the crossings where the loop's set point or range falls short (above) the LO is not held, so the window stands on the pending list (plan:gain_window). CHANNELX
+At fast_hot the gain at 60.25 GHz is 0.05 dB above the 18.5 dB that the window allows. Over the crossings, the LNA's gain at each band edge added to the mixer's own gain at a held LO of 0.15 to 0.19 V gives an estimate of about 10.2 dB at x01 and 64 GHz and 18.3 dB at x06 and x16 and 64 GHz, inside the window by 0.2 dB at each end. The channel runs that would confirm it over the crossings were not made with the present design, and at the crossings where the loop's set point or range falls short (above) the LO is not held, so the window stands on the pending list (plan:gain_window).
 
 Model
 -----

@@ -144,32 +144,41 @@ vcc_ok is raised by the controller once both supplies are within 5%. The IF ampl
 
 ## Verification
 
-`signoff run signoff/sustrio.toml` runs every bench at tt, slow_cold and fast_hot, the rows with samples under fixed-seed mismatch at tt, and the benches without corners once, then the four planted faults. The whole run took 10 min 23 s of wall time and 39 CPU-minutes with `-j 6` on 8 cores, beside other runs on the remaining cores, and `signoff run signoff/lo_core.toml` (DRC, LVS, extraction, hrr2 and the layout fault) 21 s (runs of 2026-12-21). The times below are the wall time of each run, taken from its run folder, with one run a core.
+`signoff run signoff/sustrio.toml` runs every bench at tt, slow_cold and fast_hot, the rows with samples under fixed-seed mismatch at tt, and the benches without corners once, then the five planted faults. On 2026-12-21 the sign-off run of this tree took 55 min 24 s of wall time and 286 CPU-minutes with `-j 8` on 8 cores, with a few other simulations sharing the cores, and `signoff run signoff/lo_core.toml` 4 min 10 s. The times below are the wall time of each run in that sign-off run, taken from its run folder, with eight runs sharing the cores. The level loop needs 24 ns of LO chain and 22 ns of channel at 60 GHz steps to pull in, which sets most of the total, so the whole run is over its 30-minute budget (plan:signoff_time on the pending list).
 
 | bench | rows | what it runs | runs | longest run | all runs |
 |---|---|---|---|---|---|
-| channel | channel_typical, cg_mixer, vce_max, power, vbc_max, channel_if_cm | sustrio on transistors, -40 dBm at 60.25 GHz and a 0 dBm 20 GHz LO from ground-referenced 50 ohm sources, 10 ns; DFT of the last 8 ns at 250 MHz by `scripts/measure.py` | 3 | 69 s | 187 s |
-| lochain | hrr2, hrr2_mismatch, hrr1, lo_spur | lo_chain with its coils, the mixer's LO port and the detector as load, 2 ns; DC operating point and extremes of every HBT in the log | 23 | 6 s | 106 s |
-| bias_loops | trip_regulator, loamp_regulator | the LO chain at its DC bias, 20 uA load steps on the tripler's pair bias and the LO amplifier's base bias | 3 | 8 s | 23 s |
-| bias_startup | bias start-up, ringing and draw rows | the bias block on its block loads after a 1 ns vcc step and 1 us and 1 ms ramps | 3 | 9 s | 27 s |
-| lna | lna_nf | lna with the mixer as load: .ac, .noise and a compression sweep | 3 | 33 s | 96 s |
+| channel | channel_typical, cg_mixer, vce_max, power, vbc_max, channel_if_cm | sustrio on transistors, -40 dBm at 60.25 GHz and a 0 dBm 20 GHz LO from ground-referenced 50 ohm sources, 22 ns; DFT of the last 8 ns at 250 MHz by `scripts/measure.py`, which also takes every HBT's extremes | 3 | 417 s | 1088 s |
+| channel_57 | cg_mixer_57 | the same at 57.25 GHz with the LO at 19 GHz | 3 | 352 s | 962 s |
+| channel_64 | cg_mixer_64 | the same at 64 GHz with the LO at 21.25 GHz | 3 | 361 s | 1002 s |
+| channel_lo3 | none | the same at 60.25 GHz with the 20 GHz at -3 dBm | not run by signoff | | |
+| lochain | hrr2, hrr2_mismatch, hrr1, lo_spur, lo_level | lo_chain with its coils and the level loop, the mixer's LO port and the detector as load, 24 ns; DC operating point and extremes of every HBT in the log | 23 | 201 s | 3514 s |
+| lochain_low | lo_level_low, lo_loop_range_low | the same at 19.08 GHz | 3 | 171 s | 472 s |
+| lochain_high | lo_level_high, lo_loop_range_high | the same at 21.33 GHz | 3 | 178 s | 484 s |
+| lochain_high_weak | lo_level_high_weak | the same at 21.33 GHz with the 20 GHz at -3 dBm | 3 | 173 s | 482 s |
+| lo_loop_step | lo_loop_overshoot, lo_loop_settle | the LO chain and loop at 20 GHz, a 10 uA step into the loop's reference at 16 ns | 3 | 299 s | 767 s |
+| lo_loop_startup | lo_loop_startup | two 40 ns pull-ins at 60 GHz steps, from the state without LO and from a discharged integrator with the LO present | 3 | 546 s | 1425 s |
+| lo_screen | lo_screen | the LO chain, loop, detector, mixer and bias, 24 ns with the 20 GHz and 2 us without it; vcc current of each | 3 | 155 s | 408 s |
+| bias_loops | trip_regulator, loamp_regulator | the LO chain at its DC bias, 20 uA load steps on the tripler's pair bias and the LO amplifier's base bias | 3 | 17 s | 50 s |
+| bias_startup | bias start-up, ringing and draw rows | the bias block on its block loads after a 1 ns vcc step and 1 us and 1 ms ramps | 3 | 16 s | 45 s |
+| lna | lna_nf, lna_s11 | lna with the mixer as load: .ac from 57 to 64 GHz with S11, .noise and a compression sweep | 3 | 80 s | 207 s |
 | mixer | none | mixer through the LNA at -27 dBm, 10 ns, conversion gain and compression | not run by signoff | | |
-| ifamp | ifamp_hd3 | ifamp from the mixer's output impedance, 2 MHz at 0.8 Vpp past the precharge, and the 20 MHz gain | 3 | 60 s | 175 s |
-| ifamp_noise | none | .noise of the OTA in its feedback network | not run by signoff | | |
-| ifamp_loop | ifamp_pm, cmfb_pm | differential and common-mode loop gain of ota and ifamp_fb | 3 | 1 s | 3 s |
-| ifamp_startup | ifamp_startup, ifamp_startup_vcc_last, ifamp_startup_mismatch | 1 us ramp of vdd_if with vcc up, and a run with vcc ramped last | 13 | 8 s | 94 s |
-| ifamp_vccramp | ifamp_vccramp | vcc ramped over 1 ms with vdd_if up, vcc_ok raised at 95% | 3 | 2 s | 7 s |
-| ifamp_settle | ifamp_settle | 20 ms idle after power-up, then 2 MHz gain | 3 | 6 s | 16 s |
-| ifamp_recovery | ifamp_recovery_gain, ifamp_recovery_cm | a 0.15 V echo a side for 10 us at the mixer output and a 5% vcc step, with a 2 MHz pilot | 3 | 51 s | 142 s |
-| ifamp_servo | ifamp_servo_overshoot, ifamp_servo_settle | a 100 pA leakage step out of each gate after the servo has settled, against a run without it | 3 | 12 s | 33 s |
-| ifamp_tone | tone_gain | 1 MHz tester tone through the closed test switch | 3 | 10 s | 29 s |
-| detector | detector | LO port at 0.1 and 0.2 V peak a side through a tank tuned to gnd, mixer attached, det through the closed test switch to the 1 Mohm and 20 pF meter | 3 | 137 s | 375 s |
-| testmode | testmode_tone_gain, testmode_atest | sustrio in test mode with the LO off, the test port's RTL in Icarus through d_cosim loading 1010_0011 at 10 MHz, tone and atest read 0.1 ms later | 3 | 27 s | 80 s |
-| model | channel_cg, ip1db | `scripts/model.py model`: block runs of lna, mixer, lo_chain, ifamp, detector and both switches, the fit, then the Verilog-A channel at a 20 MHz IF, a drive sweep and the IF amplifier model's .ac | 3 | 105 s | 304 s |
-| agreement | model_agreement | the same block runs and model at a 250 MHz IF, and the channel bench's deck on transistors | 3 | 137 s | 375 s |
-| logic | logic_bench | the block runs at tt, a model run with the controls forced, and the RTL through d_cosim around the model for nine commands | 1 | 61 s | 61 s |
-| reset | logic_reset | `benches/test_port_reset.sv` in Icarus, 26 checks after reset | 1 | 1 s | 1 s |
-| flow | flow_routed, flow_setup, flow_hold | `scripts/flow.py`: the kit's OpenROAD flow, fill, the platform's full KLayout deck and OpenROAD timing at the slow and fast corners | 1 | 95 s | 95 s |
+| ifamp | ifamp_hd3 | ifamp from the mixer's output impedance at the settled gate level, 2 MHz at 0.8 Vpp past the precharge, and the 20 MHz gain | 3 | 68 s | 185 s |
+| ifamp_noise | none | .noise of the OTA in its feedback network at the settled gate level | not run by signoff | | |
+| ifamp_loop | ifamp_pm, cmfb_pm, ifamp_tail_margin | differential and common-mode loop gain of ota and ifamp_fb at the settled gate level, and the tail sink's headroom | 3 | 4 s | 10 s |
+| ifamp_startup | ifamp_startup, ifamp_startup_vcc_last, ifamp_startup_mismatch | 1 us ramp of vdd_if with vcc up, and a run with vcc ramped last | 13 | 16 s | 183 s |
+| ifamp_vccramp | ifamp_vccramp | vcc ramped over 1 ms with vdd_if up, vcc_ok raised at 95% | 3 | 15 s | 44 s |
+| ifamp_settle | ifamp_settle | 20 ms idle after power-up, then 2 MHz gain | 3 | 10 s | 28 s |
+| ifamp_recovery | ifamp_recovery_gain, ifamp_recovery_cm | a 0.15 V echo a side for 10 us at the mixer output and a 5% vcc step, with a 2 MHz pilot | 3 | 84 s | 234 s |
+| ifamp_servo | ifamp_servo_overshoot, ifamp_servo_settle | a 100 pA leakage step out of each gate after the servo has settled, against a run without it | 3 | 20 s | 56 s |
+| ifamp_tone | tone_gain | 1 MHz tester tone through the closed test switch | 3 | 22 s | 61 s |
+| detector | detector | LO port at 0.1 and 0.2 V peak a side through a tank tuned to gnd, mixer attached, det through the closed test switch to the 1 Mohm and 20 pF meter started at its settled level, 6 ns a level | 3 | 56 s | 162 s |
+| testmode | testmode_tone_gain, testmode_atest | sustrio in test mode with the LO off, the test port's RTL in Icarus through d_cosim loading 1010_0011 at 10 MHz, tone and atest read 0.1 ms later | 3 | 47 s | 137 s |
+| model | channel_cg, ip1db | `scripts/model.py model`: block runs of lna, mixer (four drives), lo_chain with the loop, ifamp, detector and both switches, the fit, then the Verilog-A channel at a 20 MHz IF, a drive sweep and the IF amplifier model's .ac | 3 | 434 s | 1221 s |
+| agreement | model_agreement, compression_agreement | the same block runs and model at a 250 MHz IF, and the channel deck on transistors at -40, -27 and -23 dBm, 6 ns each with the loop started where the block run left it | 3 | 710 s | 1906 s |
+| logic | logic_bench | the block runs at tt, a model run with the controls forced, and the RTL through d_cosim around the model for nine commands | 1 | 306 s | 306 s |
+| reset | logic_reset | `benches/test_port_reset.sv` in Icarus, 26 checks after reset | 1 | 0 s | 0 s |
+| flow | flow_routed, flow_setup, flow_hold | `scripts/flow.py`: the kit's OpenROAD flow, fill, the platform's full KLayout deck and OpenROAD timing at the slow and fast corners | 1 | 199 s | 199 s |
 
 Five faults are planted in copies of the project by the [[fault]] entries: the OTA's Miller capacitors drawn at a tenth of their area (`tests/faults/miller_cap_tenth.patch`, caught by ifamp_pm), the IF amplifier's input and feedback capacitors swapped (`tests/faults/if_caps_swapped.patch`, caught by channel_cg through the ifamp block run that feeds the model), the test port's key compared on bits 3:0 (`tests/faults/key_wrong_bits.patch`, caught by logic_bench and, built into the RTL of the test-mode run, by testmode_tone_gain) an off-by-one in the layout script's pair placement (`tests/faults/row_half_off_by_one.patch`, caught by LVS), and the LO amplifier's tail resistor drawn at half its width in the layout script and the schematic (`tests/faults/loamp_tail_half.patch`, caught by lo_screen through the extracted cell).
 
