@@ -1,10 +1,10 @@
-detector: lo port at 0.1 V then 0.2 V peak a side, det through the test switch to atest
+detector: lo port at 0.085 V then 0.17 V peak a side, det through the test switch to atest
 
 .include spice/coil.spice
 
-* drive of the current run; the control section trims it at every corner to 0.1 V and 0.2 V peak at
-* lo_p, because the mixer's base current makes the port load nonlinear
-.param emf = 0.55
+* drive of the current run; the control section trims it at every corner to 0.085 V and 0.17 V peak
+* at lo_p, because the mixer's base current makes the port load nonlinear
+.param emf = 0.47
 
 * the 20 pF meter settles through the switch in tens of ns, while det settles in about 1 ns. Each level
 * therefore runs on its own with the meter started where it settles: det's level from the trim runs,
@@ -78,8 +78,8 @@ echo "switch on-resistance and det output resistance at the operating point (ohm
 * each level: two 4 ns trim runs with the switch open that scale the drive to the port target, then a
 * 6 ns run with the switch closed and the meter started at its settled level, det and atest averaged
 * over the last 2 ns
-set emf_trim = ( 0.55 1.40 )
-set port_target = ( 0.1 0.2 )
+set emf_trim = ( 0.47 1.12 )
+set port_target = ( 0.085 0.17 )
 foreach level 1 2
   set emf_now = $emf_trim[$level]
   foreach pass 1 2
