@@ -14,13 +14,13 @@ rsrc_n lo_in_n 0 50
 xchain lo_in_p lo_in_n lo_p lo_n vcc 0 ib_trip loamp_ctl lo_chain
 
 * the level loop sees no lo here and holds the lo amplifier's bias at its top, as in the product
-xloop det ib_loamp loamp_ctl vcc vdd_if 0 lo_loop
+xloop sense ib_loamp loamp_ctl vcc vdd_if 0 lo_loop
 
 * lo port loads as in the channel
 xwire_lo_p lo_p 0 cparasitic C=10f
 xwire_lo_n lo_n 0 cparasitic C=10f
 xmix rfm lo_p lo_n ifm_p ifm_n vcc 0 ib_mix mixer
-xdet lo_p lo_n det vcc 0 ib_det detector
+xdet lo_p lo_n det sense vcc 0 ib_det detector
 crf rfm rf_src 1p
 rrf rf_src 0 50
 cif_p ifm_p 0 1p

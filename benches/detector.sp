@@ -32,7 +32,7 @@ rdrv_p drv_p lo_p 1k
 vdrv_n drv_n vcc sin(0 {emf} 60e9 0 0 180)
 rdrv_n drv_n lo_n 1k
 
-xdet lo_p lo_n det vcc 0 ib_det detector
+xdet lo_p lo_n det sense vcc 0 ib_det detector
 xmix rfm lo_p lo_n ifm_p ifm_n vcc 0 ib_mix mixer
 
 * mixer rf input behind its dc block, if outputs into the if amplifier input capacitors

@@ -10,25 +10,25 @@ istep 0 xloop.ref pulse(0 10u 16n 50p 50p 1 2)
 
 .control
 set num_threads=1
-save det xloop.ref
+save sense xloop.ref
 tran 0.5p 40n 0 0.5p
 
-* det follows the lo level
-meas tran det_before avg v(det) from=14n to=16n > /dev/null
+* the sense tap follows the lo level
+meas tran sense_before avg v(sense) from=14n to=16n > /dev/null
 meas tran ref_before avg v(xloop.ref) from=14n to=16n > /dev/null
-meas tran det_after avg v(det) from=37n to=40n > /dev/null
+meas tran sense_after avg v(sense) from=37n to=40n > /dev/null
 meas tran ref_after avg v(xloop.ref) from=37n to=40n > /dev/null
-meas tran det_peak max v(det) from=16n to=40n > /dev/null
-let step_mv = 1000 * (det_after - det_before)
-let overshoot = 100 * (det_peak - det_after) / (det_after - det_before)
+meas tran sense_peak max v(sense) from=16n to=40n > /dev/null
+let step_mv = 1000 * (sense_after - sense_before)
+let overshoot = 100 * (sense_peak - sense_after) / (sense_after - sense_before)
 
-* settling: last time after the step at which det is off its final level by more than 10% of the step
+* settling: last time after the step at which sense is off its final level by more than 10% of the step
 let late = time ge 16n
-let off = abs(v(det) - det_after) gt 0.1 * (det_after - det_before)
+let off = abs(v(sense) - sense_after) gt 0.1 * (sense_after - sense_before)
 let settle = 1e9 * (vecmax(time * late * off) - 16n)
-let tracking = 1000 * ((det_after - ref_after) - (det_before - ref_before))
+let tracking = 1000 * ((sense_after - ref_after) - (sense_before - ref_before))
 
-echo "reference step at det (mV): $&step_mv, error change $&tracking"
+echo "reference step at sense (mV): $&step_mv, error change $&tracking"
 echo "step_overshoot_pct = $&overshoot"
 echo "step_settle_ns = $&settle"
 .endc

@@ -19,13 +19,13 @@ rsrc_p src_p lo_in_p 50
 rsrc_n src_n lo_in_n 50
 
 xchain lo_in_p lo_in_n lo_p lo_n vcc gnd ib_trip loamp_ctl lo_chain
-xloop det ib_loamp loamp_ctl vcc vdd_if gnd lo_loop
+xloop sense ib_loamp loamp_ctl vcc vdd_if gnd lo_loop
 
 * loads on the lo port, as in the channel
 xwire_lo_p lo_p gnd cparasitic C=10f
 xwire_lo_n lo_n gnd cparasitic C=10f
 xmix rfm lo_p lo_n ifm_p ifm_n vcc gnd ib_mix mixer
-xdet lo_p lo_n det vcc gnd ib_det detector
+xdet lo_p lo_n det sense vcc gnd ib_det detector
 crf rfm rf_src 1p
 rrf rf_src 0 50
 cif_p ifm_p 0 1p

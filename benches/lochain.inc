@@ -32,7 +32,7 @@ let src_top = v(xloop.src)
 set src_top = "$&src_top"
 
 * 2 ns run, steady state read from 1 to 2 ns (20 lo cycles)
-save lo_p lo_n xchain.lo3_p xchain.lo3_n det xloop.ref xloop.int xloop.src vcc_chain#branch
+save lo_p lo_n xchain.lo3_p xchain.lo3_n det sense xloop.ref xloop.int xloop.src vcc_chain#branch
 foreach i $hbt_index
   save $hbt_c[$i] $hbt_b[$i] $hbt_e[$i]
 end
@@ -97,13 +97,14 @@ end
 let lo_amp = (h3_lo_p + h3_lo_n) / 2
 let lo3_amp = (h3_lo3_p + h3_lo3_n) / 2
 
-* loop state: det against its reference, and the control left to spare, the share of the largest
+* loop state: the detector's sense tap against the reference, and the control left to spare, the share of the largest
 * control current (the operating point without lo, with the integrator at its top) not in use
-unlet det_level ref_level src_level
+unlet det_level sense_level ref_level src_level
 meas tran det_level avg v(det) from=$&t_from to=$&t_to > /dev/null
+meas tran sense_level avg v(sense) from=$&t_from to=$&t_to > /dev/null
 meas tran ref_level avg v(xloop.ref) from=$&t_from to=$&t_to > /dev/null
 meas tran src_level avg v(xloop.src) from=$&t_from to=$&t_to > /dev/null
-let loop_error_mv = 1000 * (det_level - ref_level)
+let loop_error_mv = 1000 * (sense_level - ref_level)
 unlet chain_current
 meas tran chain_current avg i(vcc_chain) from=$&t_from to=$&t_to > /dev/null
 let chain_ma = -1000 * chain_current

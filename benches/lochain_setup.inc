@@ -15,13 +15,13 @@ rsrc_n src_n lo_in_n 50
 xchain lo_in_p lo_in_n lo_p lo_n vcc_chain gnd ib_trip loamp_ctl lo_chain
 
 * level loop from the detector to the lo amplifier's bias
-xloop det ib_loamp loamp_ctl vcc vdd_if gnd lo_loop
+xloop sense ib_loamp loamp_ctl vcc vdd_if gnd lo_loop
 
 * loads on the lo port, with the wire load that the channel puts on lo_p and lo_n
 xwire_lo_p lo_p gnd cparasitic C=10f
 xwire_lo_n lo_n gnd cparasitic C=10f
 xmix rfm lo_p lo_n ifm_p ifm_n vcc gnd ib_mix mixer
-xdet lo_p lo_n det vcc gnd ib_det detector
+xdet lo_p lo_n det sense vcc gnd ib_det detector
 
 * mixer rf input behind its dc block, if outputs into the if amplifier input capacitors
 crf rfm rf_src 1p

@@ -5,7 +5,7 @@
 * The 20 GHz synthesizer stays off. The whole channel with its LO runs at 0.5 ps steps and costs
 * about a CPU-minute for every 10 ns, while the meter's 20 pF settles over hundreds of ns and the
 * tone is read 0.1 ms after tone_en, so det is read here at its no-LO level. The detector bench
-* covers det at 0.1 and 0.2 V of LO through the same switch and meter.
+* covers det at 0.085 and 0.17 V of LO through the same switch and meter.
 .option method=gear vntol=1e-5 abstol=1e-11
 
 xdut rf_in lo_in_p lo_in_n if_p if_n atest tone det_en tone_en vcc_ok vcc vdd_if 0 sustrio

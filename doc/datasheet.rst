@@ -15,7 +15,7 @@ Block diagram
   20 GHz       40 GHz tank   60 GHz tanks                          tone ─[switch]─────┘
  sclk sdi sen rst_n ──[test port]── det_en, tone_en; sdo                 ┤├ : MIM capacitor
 
-The LNA is two cascode common-emitter stages on npn13G2. The tripler is an npn13G2 pair driven into limiting by the 20 GHz LO, with a 40 GHz tank at its common node that holds the even harmonics down and a 60 GHz band-pass load. The LO amplifier is a differential cascode with a second 60 GHz tank. A level loop compares the detector's output with a reference that follows the detector's own offset and sets the LO amplifier's bias, so that the LO at the mixer stays near 0.17 V peak a side over the band. The mixer is a double-balanced Gilbert cell with resistive loads, and the IF amplifier is a two-stage Miller OTA in sg13_lv MOS with capacitive feedback (closed-loop gain near 14 dB) and continuous-time common-mode feedback. Its inputs are biased through MOS pseudo-resistors whose gates follow a common-mode servo. The servo is proportional, with a loop gain of 0.5 to 1.3 (ifamp_servo bench), so it cuts the drift of the inputs under gate leakage and does not hold them at its tap: they settle at 0.591, 0.552 and 0.630 V at tt, slow_cold and fast_hot, 21 to 43 mV above the tap (ifamp_loop bench, schematic). The loop and HD3 rows are taken at that level. One Delta-Vbe over R bias block feeds every block. The tripler and the LO amplifier are drawn as a common-centroid core.
+The LNA is two cascode common-emitter stages on npn13G2. The tripler is an npn13G2 pair driven into limiting by the 20 GHz LO, with a 40 GHz tank at its common node that holds the even harmonics down and a 60 GHz band-pass load. The LO amplifier is a differential cascode with a second 60 GHz tank. A level loop compares a tap of the detector's output divider with a reference that follows the detector's own offset and sets the LO amplifier's bias, so that the LO at the mixer stays near 0.17 V peak a side over the band. The mixer is a double-balanced Gilbert cell with resistive loads, and the IF amplifier is a two-stage Miller OTA in sg13_lv MOS with capacitive feedback (closed-loop gain near 14 dB) and continuous-time common-mode feedback. Its inputs are biased through MOS pseudo-resistors whose gates follow a common-mode servo. The servo is proportional, with a loop gain of 0.5 to 1.3 (ifamp_servo bench), so it cuts the drift of the inputs under gate leakage and does not hold them at its tap: they settle at 0.591, 0.552 and 0.630 V at tt, slow_cold and fast_hot, 21 to 43 mV above the tap (ifamp_loop bench, schematic). The loop and HD3 rows are taken at that level. One Delta-Vbe over R bias block feeds every block. The tripler and the LO amplifier are drawn as a common-centroid core.
 
 Pins
 ----
@@ -186,7 +186,7 @@ A production test runs as follows. Each step has a limit that holds at the three
 
 1. Power up and raise vcc_ok as in normal operation, then read the vcc current with no 20 GHz applied. The LO level loop then drives its control to the top of its range.
 2. Apply the 20 GHz LO at 0 dBm a side and read the vcc current again. The current must not rise by more than 0.4 mA (lo_screen row: a good chain lets it fall, by 0.98, 0.24 and 1.21 mA at tt, slow_cold and fast_hot, and a chain with the LO amplifier's tail resistor at half its width makes it rise by 0.54 to 0.93 mA, in the signoff run of 2026-12-21). At the crossing of slow MOS, slow HBTs, low-resistance passives, 1.71 V and 85 C a good chain makes it rise by 0.9 mA, so this limit does not hold over the whole operating range and a tester must apply it at typical conditions.
-3. Write 1010_0001 to route the detector to atest, and read atest with a meter of 1 Mohm and 20 pF. With the loop locked, det sits at the loop's reference, between 0.5 and 0.9 V at every corner, so this step shows that the detector, the loop and the switch work, not the LO's strength.
+3. Write 1010_0001 to route the detector to atest, and read atest with a meter of 1 Mohm and 20 pF. With the loop locked, det sits at 1.16 times the loop's reference, 0.84, 0.73 and 0.95 V at tt, slow_cold and fast_hot (lochain bench in the signoff run of 2026-12-21), so this step shows that the detector, the loop and the switch work, not the LO's strength.
 4. Write 1010_0011 to add the tester tone, wait 0.1 ms, because the step on the tone node settles through the IF amplifier, and read the 1 MHz tone at if_p and if_n. Its gain from the tone pin must lie within -3 to 3 dB (testmode_tone_gain row, -0.1 dB at every corner).
 5. Write 0000_0000 or pulse rst_n low to return to normal operation, and check that sdo returned the previous word.
 

@@ -237,6 +237,11 @@ Found during design
      - At fast transistors, wcs passives, 1.89 V and -20 C the LNA's gain to rfm is 19.6 dB and the mixer's constant-gm current is 84% of typical, so the mixer's input compressed first and the model's ip1db was -27.68 dBm against -27 dBm, while every locked corner passed.
      - The mixer's RF pair takes a current flat over temperature, made like the tripler's (2.5 core units and 7 units of Vbe over R), and the bias core's gate capacitor grows to 36 um a side to keep its start-up damped.
      - model bench at the crossings (ip1db row), channel bench at the crossings (cg_mixer row, lowest at slow_bcs_hot), bias_startup at the crossings (ringing rows)
+   * - D10
+     - serious
+     - At the 0.17 V nominal LO the detector step was 38.5 mV at slow process, 85 C and 1.89 V.
+     - det is taken at 0.76 of the hold node, and the loop reads a separate 0.66 tap.
+     - detector bench
 
 Review of the corners, the drawn LO core, the model and the test port
 ---------------------------------------------------------------------

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-N -380 -250 720 -250 {lab=vcc}
-N -380 250 720 250 {lab=gnd}
+N -380 -250 860 -250 {lab=vcc}
+N -380 330 860 330 {lab=gnd}
 N -260 -100 -140 -100 {lab=lo_p}
 N 140 -100 260 -100 {lab=lo_n}
 N -100 -130 -100 -250 {lab=vcc}
@@ -14,30 +14,36 @@ N -100 -70 -100 -40 {lab=hold}
 N -100 -40 100 -40 {lab=hold}
 N 100 -40 100 -70 {lab=hold}
 N 0 -40 0 30 {lab=hold}
-N 0 0 300 0 {lab=hold}
+N 0 0 560 0 {lab=hold}
 N 0 90 0 120 {lab=mirror_emitter}
-N 0 180 0 250 {lab=gnd}
+N 0 180 0 330 {lab=gnd}
 N 140 0 140 30 {lab=hold}
-N 140 90 140 250 {lab=gnd}
+N 140 90 140 330 {lab=gnd}
 N -240 60 -40 60 {lab=bias}
 N -280 30 -280 0 {lab=bias}
 N -380 0 -220 0 {lab=bias}
 N -220 0 -220 60 {lab=bias}
 N -280 90 -280 120 {lab=replica_emitter}
-N -280 180 -280 250 {lab=gnd}
-N 300 0 300 30 {lab=hold}
-N 300 90 300 120 {lab=det}
-N 300 180 300 250 {lab=gnd}
-N 300 105 720 105 {lab=det}
-N 520 105 520 140 {lab=det}
-N 520 200 520 250 {lab=gnd}
-N 640 105 640 140 {lab=det}
-N 640 200 640 250 {lab=gnd}
+N -280 180 -280 330 {lab=gnd}
+N 560 0 560 30 {lab=hold}
+N 560 90 560 120 {lab=det}
+N 560 180 560 210 {lab=sense}
+N 560 270 560 330 {lab=gnd}
+N 460 105 560 105 {lab=det}
+N 560 105 860 105 {lab=det}
+N 460 105 460 140 {lab=det}
+N 460 200 460 330 {lab=gnd}
+N 560 195 860 195 {lab=sense}
+N 680 195 680 220 {lab=sense}
+N 680 280 680 330 {lab=gnd}
+N 760 195 760 220 {lab=sense}
+N 760 280 760 330 {lab=gnd}
 C {ipin.sym} -260 -100 0 0 {name=p1 lab=lo_p}
 C {ipin.sym} 260 -100 0 1 {name=p2 lab=lo_n}
-C {opin.sym} 720 105 0 0 {name=p3 lab=det}
+C {opin.sym} 860 105 0 0 {name=p3 lab=det}
+C {opin.sym} 860 195 0 0 {name=p7 lab=sense}
 C {iopin.sym} -380 -250 0 1 {name=p4 lab=vcc}
-C {iopin.sym} -380 250 0 1 {name=p5 lab=gnd}
+C {iopin.sym} -380 330 0 1 {name=p5 lab=gnd}
 C {iopin.sym} -380 0 0 1 {name=p6 lab=bias}
 C {lab_wire.sym} 70 0 0 0 {name=l1 lab=hold}
 C {lab_wire.sym} 0 110 0 0 {name=l2 lab=mirror_emitter}
@@ -64,14 +70,22 @@ T {100 uA bleed} -190 75 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 150 0 0 {name=XR2 w=1e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {matches the
 replica resistor} 15 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 60 0 0 {name=XR3 w=1e-6 l=5.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {level shift
-divider, top} 400 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 150 0 0 {name=XR4 w=1e-6 l=11.06e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {det is 0.66
-of hold} 315 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 170 0 0 {name=XC2 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
-T {0.2 pF
-ripple filter} 535 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 170 0 0 {name=XCW1 model=cparasitic C=10f spiceprefix=X}
-T {wire} 655 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 560 60 0 0 {name=XR3 w=1e-6 l=3.85e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {det is 0.76 of hold,
+for the test step} 580 25 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 560 150 0 0 {name=XR5 w=1e-6 l=1.57e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {XR3 and XR5 together} 580 125 0 0 0.2 0.2 {}
+T {match the replica's top} 580 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 560 240 0 0 {name=XR4 w=1e-6 l=11.06e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {sense is 0.66 of hold,} 420 215 0 0 0.2 0.2 {}
+T {the loop's level} 420 235 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 460 170 0 0 {name=XCW1 model=cparasitic C=10f spiceprefix=X}
+T {wire} 475 160 0 0 0.2 0.2 {}
+T {no ripple capacitor on det:
+it would slow the sense tap
+that the loop reads} 220 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 680 250 0 0 {name=XC2 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+T {0.2 pF, as the} 695 285 0 0 0.2 0.2 {}
+T {replica's filter} 695 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 760 250 0 0 {name=XCW2 model=cparasitic C=10f spiceprefix=X}
+T {wire} 775 240 0 0 0.2 0.2 {}

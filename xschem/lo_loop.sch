@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {lo_loop: LO level loop, det against a replica of the detector at no LO plus a step} -1700 -760 0 0 0.4 0.4 {}
+T {lo_loop: LO level loop, the detector's sense tap against a replica of the detector at no LO plus a step} -1700 -760 0 0 0.4 0.4 {}
 T {ctl feeds the LO amplifier's bias pin, whose base bias and tail follow it.} -1700 -710 0 0 0.25 0.25 {}
 T {reference and replica} -1700 -660 0 0 0.3 0.3 {}
 T {integrator} -600 -660 0 0 0.3 0.3 {}
@@ -38,7 +38,7 @@ N -1000 -340 -960 -340 {lab=step}
 N -840 -430 -840 -600 {lab=vcc}
 N -840 -370 -840 -105 {lab=ref}
 N -1060 -105 -840 -105 {lab=ref}
-N -600 0 -440 0 {lab=det}
+N -600 0 -440 0 {lab=sense}
 N -400 -230 -400 -500 {lab=vdd_if}
 N -400 -170 -400 -120 {lab=fold}
 N -400 -120 -400 -30 {lab=fold}
@@ -75,7 +75,7 @@ N 220 -330 260 -330 {lab=pull}
 N 420 -430 420 -600 {lab=vcc}
 N 420 -370 420 -250 {lab=ctl}
 N 420 -250 560 -250 {lab=ctl}
-C {ipin.sym} -600 0 0 0 {name=p1 lab=det}
+C {ipin.sym} -600 0 0 0 {name=p1 lab=sense}
 C {iopin.sym} -1700 100 0 1 {name=p2 lab=ib}
 C {opin.sym} 560 -250 0 0 {name=p3 lab=ctl}
 C {iopin.sym} -1700 -600 0 1 {name=p4 lab=vcc}
@@ -126,7 +126,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
 C {lab_pin.sym} -200 0 0 0 {name=l15 lab=gnd}
 C {lab_pin.sym} -120 0 0 1 {name=l16 lab=ref}
-T {lv pair on vdd_if: det and ref sit} -560 80 0 0 0.2 0.2 {}
+T {lv pair on vdd_if: sense and ref sit} -560 80 0 0 0.2 0.2 {}
 T {near 0.7 V, below an HBT pair's range} -560 105 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -300 120 0 0 {name=XR6 w=1e-6 l=110e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {tail: about 10 uA} -280 170 0 0 0.2 0.2 {}

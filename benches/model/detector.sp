@@ -16,7 +16,7 @@ vlon step_n 0 dc {vdd + lo_dc} sin({vdd + lo_dc} {lo_level / 2} 60e9 0 0 180)
 vstepp lo_p step_p dc 0 sin(0 {lo_level / 2} 60e9 4n 0 0)
 vstepn lo_n step_n dc 0 sin(0 {lo_level / 2} 60e9 4n 0 180)
 
-xdet lo_p lo_n det vcc 0 ib_det detector
+xdet lo_p lo_n det sense vcc 0 ib_det detector
 xwire_det det 0 cparasitic C=15f
 
 * 10 uA drawn from det after 8 ns, for its output resistance

@@ -11,7 +11,7 @@ rsrc_p src_p lo_in_p 50
 rsrc_n src_n lo_in_n 50
 
 xchain lo_in_p lo_in_n lo_p lo_n vcc 0 ib_trip loamp_ctl lo_chain
-xloop det ib_loamp loamp_ctl vcc vdd_if 0 lo_loop
+xloop sense ib_loamp loamp_ctl vcc vdd_if 0 lo_loop
 
 * the level loop starts near its level at tt and has pulled in by 20 ns
 .ic v(xloop.int)=0.5 v(xloop.o1)=0.7 v(xloop.zero)=0.7
@@ -20,7 +20,7 @@ xloop det ib_loamp loamp_ctl vcc vdd_if 0 lo_loop
 xwire_lo_p lo_p 0 cparasitic C=10f
 xwire_lo_n lo_n 0 cparasitic C=10f
 xmix rfm lo_p lo_n ifm_p ifm_n vcc 0 ib_mix mixer
-xdet lo_p lo_n det vcc 0 ib_det detector
+xdet lo_p lo_n det sense vcc 0 ib_det detector
 crf rfm rf_src 1p
 rrf rf_src 0 50
 cif_p ifm_p 0 1p

@@ -51,7 +51,7 @@ The project's own rows:
 | lo_level_high: the same at 63.99 GHz | 0.15 to 0.19 V | 0.181 | 0.151 | 0.258 | open at fast_hot |
 | lo_level_high_weak: the same with the 20 GHz at -3 dBm | 0.15 to 0.19 V | 0.178 | 0.138 | 0.222 | open at slow_cold and fast_hot |
 | lo_loop_range_low, lo_loop_range_high: control left to spare at 57.24 and 63.99 GHz | at least 25% | 39, 85 | 44, 9 | 20, 100 | open at fast_hot (low) and slow_cold (high) |
-| lo_loop_overshoot, lo_loop_settle: det after a step of the loop's reference | at most 20%, 20 ns | 9.5, 7.7 | 1.9, 8.9 | 6.9, 7.5 | met |
+| lo_loop_overshoot, lo_loop_settle: the detector's sense tap after a step of the loop's reference | at most 20%, 20 ns | 9.5, 7.7 | 1.9, 8.9 | 6.9, 7.5 | met |
 | lo_loop_startup: LO pull-in after power-up, 20 GHz applied before and after | at most 10% | 0.75 | 0.10 | 0.06 | met |
 | compression_agreement: gain fall at -27 and -23 dBm, model against transistors | at most 0.5 dB | 0.06 | 0.11 | 0.02 | met, model and extracted LO core |
 | lna_s11: worst input match over 57 to 64 GHz | at most -10 dB | -16.3 | -16.3 | -14.0 | met |
@@ -123,8 +123,8 @@ make datasheet  # the datasheet's curves and figure table, from the last make si
 | ota | xschem | in_p in_n ref hold hold_b bias cm_in out_p out_n cm_out vdd gnd |
 | ifamp_fb | xschem | ifm_p ifm_n tone_in gp gn fb_p fb_n ref pre pre_b hold hold_b ibias vdd_if gnd |
 | ifamp | xschem | ifm_p ifm_n tone_in if_p if_n vcc_ok vdd_if gnd ibias |
-| detector | xschem | lo_p lo_n det vcc gnd bias |
-| lo_loop | xschem | det ib ctl vcc vdd_if gnd |
+| detector | xschem | lo_p lo_n det sense vcc gnd bias |
+| lo_loop | xschem | sense ib ctl vcc vdd_if gnd |
 | test_switch | xschem | in out en vdd_if gnd |
 | bias | xschem | ib_lna ib_trip ib_loamp ib_mix ib_det ib_if vcc vdd_if gnd |
 | lo_chain | SPICE | lo_in_p lo_in_n lo_p lo_n vcc gnd ib_trip ib_loamp |
@@ -136,7 +136,9 @@ The bias block is a Delta-Vbe over R core (npn13G2 1x and 8x over 5.4 kohm of rp
 
 The IF amplifier is the OTA, its feedback network ifamp_fb (input and feedback capacitors, pseudo-resistors with their gate servo, precharge and output shorts, tone capacitor, reference) and the power-on timer. The loop and noise benches instantiate ota and ifamp_fb as they stand in the product.
 
-The LO level loop (lo_loop) holds the LO at the mixer near 0.17 V peak a side. A replica of the detector's follower at no LO, its divider and a flat step current make a reference that follows the detector's own offset over temperature, and a two-stage Miller integrator on vdd_if compares det with it and sets a control current of 0 to about 330 uA into the LO amplifier's bias pin, whose base bias and tail follow it. ib_loamp feeds the loop, not the LO amplifier. The integrator crosses over near 40 MHz, so that a step settles in about 10 ns and the loop's rows can be simulated at 60 GHz steps. With no 20 GHz at the input the loop drives its control to the top of its range.
+The detector's two followers charge a 0.5 pF hold node at the LO peaks of both sides. A divider from the hold node gives det, 0.76 of it, for the test switch, and a sense tap at 0.66 of it for the level loop. det has no ripple capacitor of its own, because one there slows the sense tap's response and costs the loop phase; the meter's 20 pF filters atest.
+
+The LO level loop (lo_loop) holds the LO at the mixer near 0.17 V peak a side. A replica of the detector's follower at no LO, its divider and a flat step current make a reference that follows the detector's own offset over temperature, and a two-stage Miller integrator on vdd_if compares the sense tap with it and sets a control current of 0 to about 330 uA into the LO amplifier's bias pin, whose base bias and tail follow it. ib_loamp feeds the loop, not the LO amplifier. The integrator crosses over near 40 MHz, so that a step settles in about 10 ns and the loop's rows can be simulated at 60 GHz steps. With no 20 GHz at the input the loop drives its control to the top of its range.
 
 The tripler's tail coil sits between tail_top and tail_bot, and its 60 GHz load coils and the LO amplifier's tank coils run from lo3 and from lo_p and lo_n to vcc, all in lo_chain, so that the two drawn cells hold no coils. Their pins are on TopMetal2 at the cell edge. `doc/lo_core.rst` describes the layout.
 
