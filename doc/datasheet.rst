@@ -112,7 +112,7 @@ Operating conditions
      - 60.25 GHz
      - 64 GHz
 
-Figures are given at three corners: tt (typical process, 1.8 V and 1.2 V, 27 C), slow_cold (slow process and passives, 1.71 V and 1.14 V, -20 C) and fast_hot (fast process and passives, 1.89 V and 1.26 V, 85 C). Gains are output voltage over the available source voltage (half the source EMF), untrimmed.
+Figures are given at three corners: tt (typical process, 1.8 V and 1.2 V, 27 C), slow_cold (slow process and passives, 1.71 V and 1.14 V, -20 C) and fast_hot (fast process and passives, 1.89 V and 1.26 V, 85 C). Gains are output voltage over the available source voltage (half the source EMF), except the tester tone's, untrimmed.
 
 Power-up
 --------
@@ -126,7 +126,7 @@ Each figure below comes from one run of the sign-off configuration at each corne
 
 .. include:: datasheet_figures.rst
 
-The noise estimate is computed from .noise runs and is no simulation of the whole channel, because ngspice has no periodic noise analysis. It adds the LNA's noise figure from .noise at 60.25 GHz with the mixer as its load (lna bench) and the OTA's input noise at 1 MHz from .noise (ifamp_noise bench), referred to the mixer output through the capacitive feedback and to the antenna through the mixer-output gain of the channel run. The mixer's own noise is not included, so the estimate is low by that amount. Single-sideband figures are 3 dB above double-sideband ones.
+The noise estimate is computed from .noise runs and is no simulation of the whole channel, because ngspice has no periodic noise analysis. It adds the LNA's noise figure from .noise at 60.25 GHz with the mixer as its load (lna bench), with the source's noise taken at the corner's temperature, not at 290 K, and the OTA's input noise at 1 MHz from .noise (ifamp_noise bench), referred to the mixer output through the capacitive feedback and to the antenna through the mixer-output gain of the channel run. The mixer's own noise is not included, so the estimate is low by that amount. Single-sideband figures are 3 dB above double-sideband ones.
 
 Curves
 ------
@@ -187,7 +187,7 @@ A production test runs as follows. Each step has a limit that holds at the three
 1. Power up and raise vcc_ok as in normal operation, then read the vcc current with no 20 GHz applied. The LO level loop then drives its control to the top of its range.
 2. Apply the 20 GHz LO at 0 dBm a side and read the vcc current again. The current must not rise by more than 0.4 mA (lo_screen row: a good chain lets it fall, by 0.98, 0.24 and 1.21 mA at tt, slow_cold and fast_hot, and a chain with the LO amplifier's tail resistor at half its width makes it rise by 0.54 to 0.93 mA, in the signoff run of 2026-12-21). At the crossing of slow MOS, slow HBTs, low-resistance passives, 1.71 V and 85 C a good chain makes it rise by 0.9 mA, so this limit does not hold over the whole operating range and a tester must apply it at typical conditions.
 3. Write 1010_0001 to route the detector to atest, and read atest with a meter of 1 Mohm and 20 pF. With the loop locked, det sits at 1.16 times the loop's reference, 0.84, 0.73 and 0.95 V at tt, slow_cold and fast_hot (lochain bench in the signoff run of 2026-12-21), so this step shows that the detector, the loop and the switch work, not the LO's strength.
-4. Write 1010_0011 to add the tester tone, wait 0.1 ms, because the step on the tone node settles through the IF amplifier, and read the 1 MHz tone at if_p and if_n. Its gain from the tone pin must lie within -3 to 3 dB (testmode_tone_gain row, -0.1 dB at every corner).
+4. Write 1010_0011 to add the tester tone, wait 0.1 ms, because the step on the tone node settles through the IF amplifier, and read the 1 MHz tone at if_p and if_n. Its gain from the tone pin, over the tone's EMF, which the high-impedance tone pin sees whole, must lie within -3 to 3 dB (testmode_tone_gain row, -0.1 dB at every corner).
 5. Write 0000_0000 or pulse rst_n low to return to normal operation, and check that sdo returned the previous word.
 
 Model

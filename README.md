@@ -26,7 +26,7 @@ Figures from `signoff run signoff/sustrio.toml` and `signoff run signoff/lo_core
 | hrr2: second-harmonic rejection at the LO amplifier output | at least 25 dB | 39.7 | 39.2 | 40.6 | met, extracted |
 | hrr2_mismatch: the same, 20 samples at tt | at least 25 dB | 38.2 worst | | | met, extracted |
 | hrr1: fundamental rejection (stretch) | at least 30 dB | 46.5 | 44.3 | 41.1 | met, extracted |
-| lna_nf: LNA noise figure (stretch) | at most 7 dB | 4.4 | 5.3 | 3.9 | met, schematic |
+| lna_nf: LNA noise figure (stretch), with the source's noise taken at the corner's temperature, not at 290 K | at most 7 dB | 4.4 | 5.3 | 3.9 | met, schematic |
 | ifamp_hd3: HD3 at 0.8 Vpp, 2 MHz | at most -60 dBc | -74.4 | -77.3 | -71.4 | met, schematic |
 | ifamp_pm: differential loop phase margin | at least 60 deg | 68.2 | 68.8 | 68.1 | met, schematic |
 | cmfb_pm: common-mode loop phase margin | at least 45 deg | 55.6 | 57.2 | 56.8 | met, schematic |
@@ -72,8 +72,8 @@ The project's own rows:
 | ifamp_recovery_cm: output common-mode error at the same times | at most 50 mV | 18.7 | 9.9 | 28.5 | met |
 | ifamp_servo_overshoot: gate servo overshoot after a 100 pA leakage step | at most 10% | under 0.001 | under 0.001 | under 0.001 | met |
 | ifamp_servo_settle: gate servo settling after the same step | at most 10 ms | 0.46 | 0.90 | 0.22 | met |
-| tone_gain: tester tone to the IF output | -3 to 3 dB | -0.08 | -0.07 | -0.07 | met |
-| testmode_tone_gain: the same on the whole channel, set by the test port's RTL | -3 to 3 dB | -0.08 | -0.07 | -0.07 | met, extracted LO core |
+| tone_gain: tester tone to the IF output, over the tone's EMF, which the high-impedance tone pin sees whole | -3 to 3 dB | -0.08 | -0.07 | -0.07 | met |
+| testmode_tone_gain: the same on the whole channel, set by the test port's RTL, over the tone's EMF, which the high-impedance tone pin sees whole | -3 to 3 dB | -0.08 | -0.07 | -0.07 | met, extracted LO core |
 | testmode_atest: atest against det in test mode, 1 Mohm and 20 pF meter | at most 2 mV | 0.14 | 0.62 | 0.07 | met, extracted LO core |
 
 The level loop holds the LO at the mixer within 0.15 to 0.19 V at 57.25 and 60.25 GHz at the three corners and at 64 GHz at tt and slow_cold, but it moves only the LO amplifier's base bias: at 64 GHz at fast_hot the LO amplifier's current cannot fall below what the lo3 peaks rectify into it, and with the 20 GHz at -3 dBm at slow_cold the control reaches the top of its range. These four rows are open on `signoff/pending`, so `signoff run signoff/sustrio.toml` ends SIGNOFF OPEN. The crossings of the kit's independent corners and what was run there are in `doc/corners.rst`. Over them the level loop's set point moves with temperature (0.143 to 0.201 V at 60 GHz), and the mixer-output gain window of 10 to 18.5 dB is estimated from the lna and mixer benches and not yet confirmed by channel runs, so both stand on `signoff/pending` with their figures, as do the IF amplifier's input noise and pseudo-resistance.
