@@ -73,7 +73,7 @@ replica resistor} 15 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 560 60 0 0 {name=XR3 w=1e-6 l=3.85e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {det is 0.76 of hold,
 for the test step} 580 25 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 560 150 0 0 {name=XR5 w=1e-6 l=1.57e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 560 150 0 0 {name=XR5 w=1e-6 l=1.58e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {XR3 and XR5 together} 580 125 0 0 0.2 0.2 {}
 T {match the replica's top} 580 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 560 240 0 0 {name=XR4 w=1e-6 l=11.06e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
