@@ -21,13 +21,13 @@ N -1280 -220 -1160 -220 {lab=rep_hold}
 N -1280 -220 -1280 70 {lab=rep_hold}
 N -1280 130 -1280 160 {lab=rb}
 N -1280 220 -1280 400 {lab=gnd}
-N -1160 -220 -1160 -180 {lab=rep_hold}
-N -1160 -120 -1160 -105 {lab=ref}
-N -1160 -105 -1160 -90 {lab=ref}
-N -1160 -105 -1060 -105 {lab=ref}
-N -1060 -105 -1060 -90 {lab=ref}
-N -1160 -30 -1160 400 {lab=gnd}
-N -1060 -30 -1060 400 {lab=gnd}
+N -1160 -220 -1160 -200 {lab=rep_hold}
+N -1160 -140 -1160 -120 {lab=rep_det}
+N -1160 -60 -1160 -30 {lab=ref}
+N -1160 -45 -1060 -45 {lab=ref}
+N -1060 -45 -1060 -30 {lab=ref}
+N -1160 30 -1160 400 {lab=gnd}
+N -1060 30 -1060 400 {lab=gnd}
 N -960 130 -960 160 {lab=rs}
 N -960 220 -960 400 {lab=gnd}
 N -960 -430 -960 -600 {lab=vcc}
@@ -36,8 +36,8 @@ N -960 -340 -960 70 {lab=step}
 N -1000 -400 -1000 -340 {lab=step}
 N -1000 -340 -960 -340 {lab=step}
 N -840 -430 -840 -600 {lab=vcc}
-N -840 -370 -840 -105 {lab=ref}
-N -1060 -105 -840 -105 {lab=ref}
+N -840 -370 -840 -45 {lab=ref}
+N -1060 -45 -840 -45 {lab=ref}
 N -600 0 -440 0 {lab=sense}
 N -400 -230 -400 -500 {lab=vdd_if}
 N -400 -170 -400 -120 {lab=fold}
@@ -97,11 +97,12 @@ C {lab_pin.sym} -1320 100 0 0 {name=l7 lab=ib}
 C {lab_pin.sym} -1280 100 0 1 {name=l8 lab=gnd}
 T {100 uA bleed} -1260 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -1280 190 0 0 {name=XR2 w=1e-6 l=3.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} -1160 -150 0 0 {name=XR3 w=1e-6 l=5.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} -1160 -60 0 0 {name=XR4 w=1e-6 l=11.06e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {the detector's divider} -1140 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -1060 -60 0 0 {name=XC1 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
-T {its filter} -1040 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -1160 -170 0 0 {name=XR3 w=1e-6 l=3.85e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1160 -90 0 0 {name=XR10 w=1e-6 l=1.58e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1160 0 0 0 {name=XR4 w=1e-6 l=11.06e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {the detector's divider to its sense tap} -1140 -215 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -1060 0 0 0 {name=XC1 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+T {its filter} -1040 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -980 100 0 0 {name=XQ5 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -1000 100 0 0 {name=l9 lab=ib}
 C {lab_pin.sym} -960 100 0 1 {name=l10 lab=gnd}
@@ -182,7 +183,8 @@ T {330 uA at 1.71 V} 440 -480 0 0 0.2 0.2 {}
 C {lab_wire.sym} -1480 160 0 1 {name=l30 lab=rd}
 C {lab_wire.sym} -1280 -220 0 0 {name=l31 lab=rep_hold}
 C {lab_wire.sym} -1280 160 0 1 {name=l32 lab=rb}
-C {lab_wire.sym} -1160 -105 0 0 {name=l33 lab=ref}
+C {lab_wire.sym} -1160 -45 0 0 {name=l33 lab=ref}
+C {lab_wire.sym} -1160 -130 0 0 {name=l51 lab=rep_det}
 C {lab_wire.sym} -960 160 0 1 {name=l34 lab=rs}
 C {lab_wire.sym} -960 -340 0 1 {name=l35 lab=step}
 C {lab_wire.sym} -440 -120 0 0 {name=l36 lab=fold}
