@@ -236,7 +236,7 @@ Detector bench time spent on the meter
    The detector bench ran 60 ns a level so that the 20 pF meter could settle through the switch, 318 CPU-seconds at tt, and at that time det still carried a dip of 2.6 mV left by the meter charging from det's level without LO. Each level now runs 6 ns on its own with the meter started at its settled level (det from trim runs with the switch open, less the meter's current across det's output resistance and the switch's on-resistance from operating points), 77 CPU-seconds at tt. det itself still drifts by about 0.5 mV a level over 60 ns, so the step reads 51.4 mV at tt against 50.4 mV before and 52.5 mV after 60 ns with the meter settled.
 
 Detector step at the nominal LO, slow transistors and 85 C
-   Read at the 0.17 V peak a side that the level loop holds, against 0.085 V, at both ends of vcc and of temperature at each corner, the step at atest was 38.47 mV at slow_cold process, 85 C and 1.89 V, and 39.6 to 39.9 mV at tt at 85 C (detector bench, 40 mV needed). det was 0.66 of the hold node, and there the hold node moved by about 60 mV for the 85 mV step of LO, against about 73 mV for ideal exponential followers: the peak currents meet the followers' series resistance, most with slow HBTs and hot. In a scratch copy of the detector driven by ideal sources, raising the followers' collectors by 0.3 V changed nothing, and a third of the followers' current gained 3 to 4 mV. A divider of 0.75 in the detector and in the loop's replica gave 44.8 mV, but det and the reference rose to 0.96 V at fast_hot, where the loop's lv input pair on vdd_if has no headroom left: the LO at 60 GHz rose to 0.206 V at fast_hot with the loop 25 mV off its reference, lo_loop_overshoot rose to 17.3% at tt and lo_loop_range_low fell to 9.4% at fast_hot (lochain, lochain_low and lo_loop_step), so that attempt was left out. The divider now has a tap: det, for the test switch, is 0.76 of the hold node, and the loop reads a second output, sense, at 0.66 of it, with the same resistance and filter as det had, so its level, gain and reference are unchanged. The loop's replica is split the same way, so that the two ratios match at every resistor corner. A ripple capacitor of 0.1 pF on det raised lo_loop_overshoot from 9.7% to 11.4% at tt, so det has none. The step is now 44.76 mV at slow_cold, 85 C and 1.89 V and at least 46.15 mV at tt and 48.30 mV at fast_hot, det reaches 0.95 V at fast_hot with the loop locked, and atest follows det within 0.4 mV (detector, lochain and testmode benches through `signoff sim` at the three corners, 2026-12-21). Over the sixteen crossings of ``crossed/crossed.toml``, each at both ends of vcc and of temperature, the step is at least 44.21 mV, and the loop holds the LO at 60 GHz at 0.145 to 0.201 V, as before.
+   Read at the 0.17 V peak a side that the level loop holds, against 0.085 V, at both ends of vcc and of temperature at each corner, the step at atest was 38.47 mV at slow_cold process, 85 C and 1.89 V, and 39.6 to 39.9 mV at tt at 85 C (detector bench, 40 mV needed). det was 0.66 of the hold node, and there the hold node moved by about 60 mV for the 85 mV step of LO, against about 73 mV for ideal exponential followers: the peak currents meet the followers' series resistance, most with slow HBTs and hot. In a scratch copy of the detector driven by ideal sources, raising the followers' collectors by 0.3 V changed nothing, and a third of the followers' current gained 3 to 4 mV. A divider of 0.75 in the detector and in the loop's replica gave 44.8 mV, but det and the reference rose to 0.96 V at fast_hot, where the loop's lv input pair on vdd_if has no headroom left: the LO at 60 GHz rose to 0.206 V at fast_hot with the loop 25 mV off its reference, lo_loop_overshoot rose to 17.3% at tt and lo_loop_range_low fell to 9.4% at fast_hot (lochain, lochain_low and lo_loop_step), so that attempt was left out. The divider now has a tap: det, for the test switch, is 0.76 of the hold node, and the loop reads a second output, sense, at 0.66 of it, with the same resistance and filter as det had, so its level, gain and reference are unchanged. The loop's replica is split the same way, so that the two ratios match at every resistor corner. A ripple capacitor of 0.1 pF on det raised lo_loop_overshoot from 9.7% to 11.4% at tt, so det has none. The step is now 44.76 mV at slow_cold, 85 C and 1.89 V and at least 46.15 mV at tt and 48.30 mV at fast_hot, det reaches 0.95 V at fast_hot with the loop locked, and atest follows det within 0.4 mV (detector, lochain and testmode benches through `signoff sim` at the three corners, 2026-12-21). Over the sixteen crossings of ``crossed/crossed.toml``, each at both ends of vcc and of temperature, the step is at least 44.22 mV, and the loop holds the LO at 60 GHz at 0.144 to 0.201 V against 0.143 to 0.201 V before (detector and lochain in `crossed/crossed.toml`).
 
 IF amplifier
 ------------
