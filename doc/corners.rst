@@ -131,7 +131,7 @@ The locked corners (tt, slow_cold and fast_hot) join slow MOS, slow HBTs and hig
 LO chain at 60 GHz
 ------------------
 
-The lochain bench at all sixteen crossings, on the design of this document except for the mixer's RF pair and the IF amplifier, which changed after this run and do not load the LO port differently. LO is the 60 GHz line at the mixer's port, peak a side, with the level loop closed. Spare is the share of the loop's largest control current not in use.
+The lochain bench at all sixteen crossings, on the design of this document (`signoff sim` of crossed/crossed.toml, 2026-12-21). LO is the 60 GHz line at the mixer's port, peak a side, with the level loop closed. Spare is the share of the loop's largest control current not in use.
 
 .. list-table::
    :header-rows: 1
@@ -146,11 +146,11 @@ The lochain bench at all sixteen crossings, on the design of this document excep
      - spare (%)
      - LO chain (mA)
    * - x01
-     - 0.183
+     - 0.184
      - 0.114
      - 42.1
      - 40.4
-     - 0.198
+     - 0.199
      - 1.158
      - 21
      - 7.72
@@ -159,7 +159,7 @@ The lochain bench at all sixteen crossings, on the design of this document excep
      - 0.120
      - 41.7
      - 40.6
-     - 0.197
+     - 0.198
      - 1.313
      - 45
      - 8.20
@@ -167,11 +167,11 @@ The lochain bench at all sixteen crossings, on the design of this document excep
      - 0.163
      - 0.129
      - 39.2
-     - 44.2
+     - 44.3
      - 0.304
      - 1.183
      - 71
-     - 6.01
+     - 6.00
    * - x04
      - 0.168
      - 0.136
@@ -182,70 +182,70 @@ The lochain bench at all sixteen crossings, on the design of this document excep
      - 78
      - 6.38
    * - x05
-     - 0.143
+     - 0.144
      - 0.122
      - 39.7
      - 42.7
      - 0.301
      - 1.218
-     - 80
-     - 7.00
+     - 79
+     - 7.01
    * - x06
-     - 0.147
+     - 0.148
      - 0.125
-     - 39.5
-     - 42.4
+     - 39.6
+     - 42.5
      - 0.192
      - 1.376
-     - 85
-     - 7.45
+     - 84
+     - 7.46
    * - x07
-     - 0.171
+     - 0.170
      - 0.147
      - 39.7
      - 46.4
-     - 0.183
-     - 1.158
+     - 0.182
+     - 1.159
      - 79
-     - 6.22
+     - 6.21
    * - x08
-     - 0.173
+     - 0.172
      - 0.152
      - 39.5
      - 46.5
-     - 0.185
+     - 0.184
      - 1.321
      - 88
-     - 6.56
+     - 6.55
    * - x09
-     - 0.167
+     - 0.168
      - 0.125
      - 40.2
      - 44.1
-     - 0.315
+     - 0.316
      - 1.187
-     - 71
-     - 7.04
+     - 70
+     - 7.05
    * - x10
-     - 0.172
+     - 0.173
      - 0.130
      - 40.0
      - 44.0
-     - 0.186
+     - 0.187
      - 1.343
      - 80
-     - 7.50
+     - 7.51
    * - x11
-     - 0.189
+     - 0.188
      - 0.106
      - 42.0
      - 39.7
-     - 0.243
+     - 0.241
      - 1.156
-     - 28
-     - 6.85
+     - 29
+     - 6.84
    * - x12
-     - 0.201
+     - 0.200
      - 0.113
      - 41.9
      - 40.3
@@ -256,43 +256,48 @@ The lochain bench at all sixteen crossings, on the design of this document excep
    * - x13
      - 0.172
      - 0.122
-     - 40.7
-     - 41.1
-     - 0.191
+     - 40.8
+     - 41.2
+     - 0.192
      - 1.187
-     - 62
-     - 7.68
+     - 63
+     - 7.65
    * - x14
      - 0.201
      - 0.127
-     - 41.2
-     - 40.9
-     - 0.223
+     - 41.3
+     - 41.0
+     - 0.224
      - 1.346
-     - 55
-     - 8.52
+     - 56
+     - 8.48
    * - x15
      - 0.150
      - 0.159
      - 38.2
-     - 48.1
+     - 48.0
      - 0.216
      - 1.180
      - 100
      - 5.87
    * - x16
-     - 0.165
      - 0.164
-     - 38.5
+     - 0.164
+     - 38.4
      - 47.9
-     - 0.184
+     - 0.183
      - 1.339
      - 100
      - 6.34
 
-hrr2 holds at least 38.2 dB, hrr1 its stretch 30 dB, and no HBT of the chain passes 0.32 V forward Vbc or 1.38 V Vce. The LO level misses its 0.15 to 0.19 V window at four crossings: 0.143 and 0.147 V at x05 and x06 (-20 C) and 0.201 V at x12 and x14 (85 C), because the loop's set point moves with temperature, and at x15 and x16 the control sits at zero, where the LO amplifier runs on what the lo3 peaks rectify. This stands on the pending list (plan:lo_level_crossings).
+hrr2 holds at least 38.2 dB, hrr1 its stretch 30 dB, and no HBT of the chain passes 0.32 V forward Vbc or 1.38 V Vce. The LO level misses its 0.15 to 0.19 V window at four crossings: 0.144 and 0.148 V at x05 and x06 (-20 C) and 0.200 and 0.201 V at x12 and x14 (85 C), because the loop's set point moves with temperature, and at x15 and x16 the control sits at zero, where the LO amplifier runs on what the lo3 peaks rectify. This stands on the pending list (plan:lo_level_crossings).
 
-At 57.24 GHz (lochain_low, the same run, stopped after five crossings) the LO is 0.129, 0.156, 0.157, 0.161 and 0.138 V at x01 to x05, with 1%, 2%, 46%, 55% and 31% of the control to spare: at x01, x02 and x05 the loop is at the top of its range. A scratch run of lochain_high at x11 gave 0.103 V at 63.99 GHz with the control at its top.
+At 57.24 GHz (lochain_low in a run on the design before the detector's sense tap, stopped after five crossings) the LO is 0.129, 0.156, 0.157, 0.161 and 0.138 V at x01 to x05, with 1%, 2%, 46%, 55% and 31% of the control to spare: at x01, x02 and x05 the loop is at the top of its range. A scratch run of lochain_high at x11 gave 0.103 V at 63.99 GHz with the control at its top.
+
+Detector
+--------
+
+The detector bench at all sixteen crossings, each at both ends of vcc and of temperature (64 points, the same run as the LO chain's above), gives a step of at least 44.22 mV at atest, at x02 and at x01 at 85 C and 1.89 V.
 
 LNA
 ---
@@ -494,7 +499,7 @@ At fast_hot the gain at 60.25 GHz is 0.05 dB above the 18.5 dB that the window a
 Model
 -----
 
-The model bench at x16 gives a channel gain of 32.05 dB at 20 MHz and an ip1db of -26.76 dBm, with the LNA's input resistance fitted at 69.4 ohm. That meets the specification's -27 dBm but not the -26 dBm that the gain window aims for (plan:ip1db_crossings). The other crossings were not run with the present design.
+The model bench at x16 gives a channel gain of 32.05 dB at 20 MHz and an ip1db of -26.76 dBm, with the LNA's input resistance fitted at 69.4 ohm. That meets the specification's -27 dBm but not the -26 dBm that the gain window aims for (plan:ip1db_crossings). A run on the detector with its sense tap (2026-12-22) gave the same figures there, and 24.78 dB and -20.53 dBm at x01. The other crossings were not run with the present design.
 
 IF amplifier
 ------------

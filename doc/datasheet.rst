@@ -122,7 +122,7 @@ vcc and vdd_if may come up in either order. Once both are within 5% the controll
 Characteristics
 ---------------
 
-Each figure below comes from one run of the sign-off configuration at each corner. The column "from" says what was simulated: the Verilog-A model (its parameters taken from block runs at the same corner), the schematic with estimated wire loads, the extracted LO core with the other blocks as schematics, or the test port's RTL and routed layout. A row with mismatch samples gives its worst sample at tt.
+Each figure below comes from one run of the sign-off configuration at each corner. The column "from" says what was simulated: the Verilog-A model (its parameters taken from block runs at the same corner), the schematic with estimated wire loads, the extracted LO core with the other blocks as schematics, or the test port's RTL and routed layout. A row with mismatch samples gives its worst sample at tt, and a row run at both ends of vcc and of temperature its worst point at each corner.
 
 .. include:: datasheet_figures.rst
 
@@ -185,8 +185,8 @@ A word is sent most significant bit first, with sclk at most 10 MHz. sen falls a
 A production test runs as follows. Each step has a limit that holds at the three corners of the sign-off run, read from the row named.
 
 1. Power up and raise vcc_ok as in normal operation, then read the vcc current with no 20 GHz applied. The LO level loop then drives its control to the top of its range.
-2. Apply the 20 GHz LO at 0 dBm a side and read the vcc current again. The current must not rise by more than 0.4 mA (lo_screen row: a good chain lets it fall, by 0.98, 0.24 and 1.21 mA at tt, slow_cold and fast_hot, and a chain with the LO amplifier's tail resistor at half its width makes it rise by 0.54 to 0.93 mA, in the signoff run of 2026-12-21). At the crossing of slow MOS, slow HBTs, low-resistance passives, 1.71 V and 85 C a good chain makes it rise by 0.9 mA, so this limit does not hold over the whole operating range and a tester must apply it at typical conditions.
-3. Write 1010_0001 to route the detector to atest, and read atest with a meter of 1 Mohm and 20 pF. With the loop locked, det sits at 1.16 times the loop's reference, 0.84, 0.73 and 0.95 V at tt, slow_cold and fast_hot (lochain bench in the signoff run of 2026-12-21), so this step shows that the detector, the loop and the switch work, not the LO's strength.
+2. Apply the 20 GHz LO at 0 dBm a side and read the vcc current again. The current must not rise by more than 0.4 mA (lo_screen row: a good chain lets it fall, by 0.98, 0.24 and 1.21 mA at tt, slow_cold and fast_hot, and a chain with the LO amplifier's tail resistor at half its width makes it rise by 0.54 to 0.92 mA, in the signoff run of 2026-12-22). At the crossing of slow MOS, slow HBTs, low-resistance passives, 1.71 V and 85 C a good chain makes it rise by 0.74 mA (lo_screen at x01 of the crossed set, run of 2026-12-22), so this limit does not hold over the whole operating range and a tester must apply it at typical conditions.
+3. Write 1010_0001 to route the detector to atest, and read atest with a meter of 1 Mohm and 20 pF. With the loop locked, det sits at 1.16 times the loop's reference, 0.84, 0.73 and 0.95 V at tt, slow_cold and fast_hot (lochain bench in the signoff run of 2026-12-22), so this step shows that the detector, the loop and the switch work, not the LO's strength.
 4. Write 1010_0011 to add the tester tone, wait 0.1 ms, because the step on the tone node settles through the IF amplifier, and read the 1 MHz tone at if_p and if_n. Its gain from the tone pin, over the tone's EMF, which the high-impedance tone pin sees whole, must lie within -3 to 3 dB (testmode_tone_gain row, -0.1 dB at every corner).
 5. Write 0000_0000 or pulse rst_n low to return to normal operation, and check that sdo returned the previous word.
 

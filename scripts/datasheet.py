@@ -71,13 +71,24 @@ def source(bench, spec_dir, benches):
         return "model and transistors (extracted LO core)"
     if bench in LOGIC_BENCHES:
         return LOGIC_BENCHES[bench]
-    netlist = spec_dir / bench / "tt" / "cells.spice"
-    if not netlist.exists():
-        raise DataError(f"no netlist for bench {bench}: {netlist}")
+    # a row with supply or temperature points runs in tt_temp_..._vdd_... folders
+    folders = sorted(spec_dir.glob(f"{bench}/tt/cells.spice")) or sorted(spec_dir.glob(f"{bench}/tt_*/cells.spice"))
+    if not folders:
+        raise DataError(f"no netlist for bench {bench} under {spec_dir / bench}")
+    netlist = folders[0]
     text = netlist.read_text()
     if re.search(r"^\.subckt (tripler|lo_amp) ", text, re.M):
         return "extracted LO core, schematic elsewhere"
     return "schematic"
+
+
+def corner_worst(values, spec):
+    """Worst figure at each corner, over the supply and temperature points where a row has them."""
+    cells = {}
+    for corner in CORNERS:
+        found = [(where, value) for where, value in values if where == corner or where.startswith(corner + " ")]
+        cells[corner] = worst(found, spec) if found else None
+    return cells
 
 
 def limit_text(spec):
@@ -120,8 +131,8 @@ def table_lines(rows, values, spec_dir, benches):
         if found and spec.get("samples"):
             cells = [f"{number(worst(found, spec))} (worst of {len(found)} samples)", "", ""]
         elif found:
-            by_corner = dict(found)
-            cells = [number(by_corner.get(corner)) for corner in CORNERS]
+            by_corner = corner_worst(found, spec)
+            cells = [number(by_corner[corner]) for corner in CORNERS]
         else:
             cells = ["not run", "", ""]
         about = spec.get("about", "")

@@ -51,3 +51,17 @@ def test_log_figure_missing_garbled_or_twice_fails(tmp_path, text):
     log.write_text(text)
     with pytest.raises(datasheet.DataError):
         datasheet.log_figure(log, "noise_nv")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_corner_worst_takes_each_corner_over_its_points(order):
+    values = [("tt temp=-20 vdd=1.71", 51.6), ("tt temp=85 vdd=1.89", 46.2), ("slow_cold temp=85 vdd=1.89", 44.8),
+              ("slow_cold temp=-20 vdd=1.71", 49.1), ("fast_hot", 48.3)][::order]
+    cells = datasheet.corner_worst(values, {"min": 40})
+    assert cells == {"tt": 46.2, "slow_cold": 44.8, "fast_hot": 48.3}
+    assert datasheet.corner_worst(values, {"max": 60})["tt"] == 51.6
+
+
+def test_corner_worst_leaves_a_missing_corner_empty():
+    cells = datasheet.corner_worst([("tt", 1.0), ("ttx", 3.0)], {"max": 2})
+    assert cells == {"tt": 1.0, "slow_cold": None, "fast_hot": None}

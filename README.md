@@ -15,7 +15,7 @@ The RF blocks run from vcc = 1.8 V and the IF amplifier from vdd_if = 1.2 V, eac
 
 ## Results
 
-Figures from `signoff run signoff/sustrio.toml` and `signoff run signoff/lo_core.toml` on this tree (runs of 2026-12-21). The tripler and the LO amplifier are simulated as extracted from their layout (capacitance only) in every bench, and every other block as its schematic with estimated wire loads. The channel gain and compression come from the Verilog-A model, whose parameters are fitted from block runs at the same corner. Where a row has mismatch samples the worst sample is given. The datasheet, `doc/datasheet.rst`, gives every figure with the run that made it, the curves, the pins and the test port's sequence.
+Figures from `signoff run signoff/sustrio.toml` and `signoff run signoff/lo_core.toml` in the clean-clone CI run of this tree on 2026-12-22. The tripler and the LO amplifier are simulated as extracted from their layout (capacitance only) in every bench, and every other block as its schematic with estimated wire loads. The channel gain and compression come from the Verilog-A model, whose parameters are fitted from block runs at the same corner. Where a row has mismatch samples the worst sample is given. The datasheet, `doc/datasheet.rst`, gives every figure with the run that made it, the curves, the pins and the test port's sequence.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -23,18 +23,18 @@ Figures from `signoff run signoff/sustrio.toml` and `signoff run signoff/lo_core
 | cg_mixer: the same at every corner | at least 8 dB | 16.6 | 13.6 | 18.5 | met, extracted LO core |
 | vce_max: largest HBT collector-emitter voltage | at most 1.5 V | 1.26 | 1.18 | 1.35 | met, extracted LO core |
 | power, both supplies | at most 70 mW | 41.6 | | | met |
-| hrr2: second-harmonic rejection at the LO amplifier output | at least 25 dB | 39.7 | 39.2 | 40.6 | met, extracted |
-| hrr2_mismatch: the same, 20 samples at tt | at least 25 dB | 38.2 worst | | | met, extracted |
+| hrr2: second-harmonic rejection at the LO amplifier output | at least 25 dB | 39.7 | 39.2 | 40.7 | met, extracted |
+| hrr2_mismatch: the same, 20 samples at tt | at least 25 dB | 39.0 worst | | | met, extracted |
 | hrr1: fundamental rejection (stretch) | at least 30 dB | 46.5 | 44.3 | 41.1 | met, extracted |
 | lna_nf: LNA noise figure (stretch), with the source's noise taken at the corner's temperature, not at 290 K | at most 7 dB | 4.4 | 5.3 | 3.9 | met, schematic |
 | ifamp_hd3: HD3 at 0.8 Vpp, 2 MHz | at most -60 dBc | -74.4 | -77.3 | -71.4 | met, schematic |
 | ifamp_pm: differential loop phase margin | at least 60 deg | 68.2 | 68.8 | 68.1 | met, schematic |
 | cmfb_pm: common-mode loop phase margin | at least 45 deg | 55.6 | 57.2 | 56.8 | met, schematic |
 | ifamp_startup: error 50 us after the vdd_if ramp | at most 50 mV | 5.3 | 2.2 | 19.3 | met, schematic |
-| detector: det step for a 6 dB LO step, read at atest | at least 40 mV | 51.3 | 50.5 | 51.2 | met, schematic |
-| hrr2 in signoff/lo_core.toml, the drawn core alone | at least 25 dB | 39.7 | 39.2 | 40.6 | met, extracted; DRC and LVS clean |
+| detector: det step from 0.085 to 0.17 V peak a side of LO, read at atest, worst of both ends of vcc and of temperature | at least 40 mV | 46.2 | 44.8 | 48.3 | met, schematic |
+| hrr2 in signoff/lo_core.toml, the drawn core alone | at least 25 dB | 39.7 | 39.2 | 40.7 | met, extracted; DRC and LVS clean |
 | channel_cg: channel gain at a 20 MHz IF | at least 20 dB | 29.8 | 26.6 | 32.0 | met, model |
-| ip1db: input 1 dB compression point | at least -27 dBm | -24.4 | -23.1 | -25.4 | met, model |
+| ip1db: input 1 dB compression point | at least -27 dBm | -24.3 | -23.1 | -25.4 | met, model |
 | model_agreement: model against transistors, mixer output at 250 MHz | at most 1.0 dB | 0.54 | 0.72 | 0.47 | met, model and extracted LO core |
 | logic_bench: failed checks of the test port around the model | 0 | 0 | | | met, RTL and model |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | met, RTL in Icarus |
@@ -47,12 +47,12 @@ The project's own rows:
 |---|---|---|---|---|---|
 | cg_mixer_57, cg_mixer_64: mixer-output gain at 57.25 and 64 GHz | at least 10 dB | 16.5, 16.2 | 13.6, 12.9 | 18.4, 18.4 | met |
 | lo_level: LO at the mixer, peak a side, 60 GHz, loop closed | 0.15 to 0.19 V | 0.171 | 0.163 | 0.177 | met |
-| lo_level_low: the same at 57.24 GHz | 0.15 to 0.19 V | 0.163 | 0.157 | 0.169 | met |
+| lo_level_low: the same at 57.24 GHz | 0.15 to 0.19 V | 0.163 | 0.156 | 0.169 | met |
 | lo_level_high: the same at 63.99 GHz | 0.15 to 0.19 V | 0.181 | 0.151 | 0.258 | open at fast_hot |
 | lo_level_high_weak: the same with the 20 GHz at -3 dBm | 0.15 to 0.19 V | 0.178 | 0.138 | 0.222 | open at slow_cold and fast_hot |
 | lo_loop_range_low, lo_loop_range_high: control left to spare at 57.24 and 63.99 GHz | at least 25% | 39, 85 | 44, 9 | 20, 100 | open at fast_hot (low) and slow_cold (high) |
-| lo_loop_overshoot, lo_loop_settle: the detector's sense tap after a step of the loop's reference | at most 20%, 20 ns | 9.5, 7.7 | 1.9, 8.9 | 6.9, 7.5 | met |
-| lo_loop_startup: LO pull-in after power-up, 20 GHz applied before and after | at most 10% | 0.75 | 0.10 | 0.06 | met |
+| lo_loop_overshoot, lo_loop_settle: the detector's sense tap after a step of the loop's reference | at most 20%, 20 ns | 9.7, 7.7 | 2.0, 8.9 | 7.0, 7.5 | met |
+| lo_loop_startup: LO pull-in after power-up, 20 GHz applied before and after | at most 10% | 0.77 | 0.10 | 0.06 | met |
 | compression_agreement: gain fall at -27 and -23 dBm, model against transistors | at most 0.5 dB | 0.06 | 0.11 | 0.02 | met, model and extracted LO core |
 | lna_s11: worst input match over 57 to 64 GHz | at most -10 dB | -16.3 | -16.3 | -14.0 | met |
 | lo_screen: fall of the vcc current when the 20 GHz is applied | at least -0.4 mA | 0.98 | 0.24 | 1.21 | met |
@@ -74,9 +74,9 @@ The project's own rows:
 | ifamp_servo_settle: gate servo settling after the same step | at most 10 ms | 0.46 | 0.90 | 0.22 | met |
 | tone_gain: tester tone to the IF output, over the tone's EMF, which the high-impedance tone pin sees whole | -3 to 3 dB | -0.08 | -0.07 | -0.07 | met |
 | testmode_tone_gain: the same on the whole channel, set by the test port's RTL, over the tone's EMF, which the high-impedance tone pin sees whole | -3 to 3 dB | -0.08 | -0.07 | -0.07 | met, extracted LO core |
-| testmode_atest: atest against det in test mode, 1 Mohm and 20 pF meter | at most 2 mV | 0.14 | 0.62 | 0.07 | met, extracted LO core |
+| testmode_atest: atest against det in test mode, 1 Mohm and 20 pF meter | at most 2 mV | 0.11 | 0.39 | 0.07 | met, extracted LO core |
 
-The level loop holds the LO at the mixer within 0.15 to 0.19 V at 57.25 and 60.25 GHz at the three corners and at 64 GHz at tt and slow_cold, but it moves only the LO amplifier's base bias: at 64 GHz at fast_hot the LO amplifier's current cannot fall below what the lo3 peaks rectify into it, and with the 20 GHz at -3 dBm at slow_cold the control reaches the top of its range. These four rows are open on `signoff/pending`, so `signoff run signoff/sustrio.toml` ends SIGNOFF OPEN. The crossings of the kit's independent corners and what was run there are in `doc/corners.rst`. Over them the level loop's set point moves with temperature (0.143 to 0.201 V at 60 GHz), and the mixer-output gain window of 10 to 18.5 dB is estimated from the lna and mixer benches and not yet confirmed by channel runs, so both stand on `signoff/pending` with their figures, as do the IF amplifier's input noise and pseudo-resistance.
+The level loop holds the LO at the mixer within 0.15 to 0.19 V at 57.25 and 60.25 GHz at the three corners and at 64 GHz at tt and slow_cold, but it moves only the LO amplifier's base bias: at 64 GHz at fast_hot the LO amplifier's current cannot fall below what the lo3 peaks rectify into it, and with the 20 GHz at -3 dBm at slow_cold the control reaches the top of its range. These four rows are open on `signoff/pending`, so `signoff run signoff/sustrio.toml` ends SIGNOFF OPEN. The crossings of the kit's independent corners and what was run there are in `doc/corners.rst`. Over them the level loop's set point moves with temperature (0.144 to 0.201 V at 60 GHz), and the mixer-output gain window of 10 to 18.5 dB is estimated from the lna and mixer benches and not yet confirmed by channel runs, so both stand on `signoff/pending` with their figures, as do the IF amplifier's input noise and pseudo-resistance.
 
 The drawn LO core (tripler above, LO amplifier below), from `make datasheet`:
 
@@ -146,41 +146,41 @@ vcc_ok is raised by the controller once both supplies are within 5%. The IF ampl
 
 ## Verification
 
-`signoff run signoff/sustrio.toml` runs every bench at tt, slow_cold and fast_hot, the rows with samples under fixed-seed mismatch at tt, and the benches without corners once, then the five planted faults. On 2026-12-21 the sign-off run of this tree took 55 min 24 s of wall time and 286 CPU-minutes with `-j 8` on 8 cores, with a few other simulations sharing the cores, and `signoff run signoff/lo_core.toml` 4 min 10 s. The times below are the wall time of each run in that sign-off run, taken from its run folder, with eight runs sharing the cores. The level loop needs 24 ns of LO chain and 22 ns of channel at 60 GHz steps to pull in, which sets most of the total, so the whole run is over its 30-minute budget (plan:signoff_time on the pending list).
+`signoff run signoff/sustrio.toml` runs every bench at tt, slow_cold and fast_hot, the rows with samples under fixed-seed mismatch at tt, and the benches without corners once, then the five planted faults. In the `.ci/run` of a clean clone of this tree on 2026-12-22, on an 8-core machine with nothing else running, the sign-off run took 25 min 26 s of wall time and about 150 CPU-minutes with `-j 8`, `signoff run signoff/lo_core.toml` 1 min 24 s, and the whole `.ci/run` with the build and the tests 27 min 13 s, within its 30-minute aim. The times below are the wall time of each run in that sign-off run, taken from its run folder, with eight runs sharing the cores. The level loop needs 24 ns of LO chain and 22 ns of channel at 60 GHz steps to pull in, which sets most of the total.
 
 | bench | rows | what it runs | runs | longest run | all runs |
 |---|---|---|---|---|---|
-| channel | channel_typical, cg_mixer, vce_max, power, vbc_max, channel_if_cm | sustrio on transistors, -40 dBm at 60.25 GHz and a 0 dBm 20 GHz LO from ground-referenced 50 ohm sources, 22 ns; DFT of the last 8 ns at 250 MHz by `scripts/measure.py`, which also takes every HBT's extremes | 3 | 417 s | 1088 s |
-| channel_57 | cg_mixer_57 | the same at 57.25 GHz with the LO at 19 GHz | 3 | 352 s | 962 s |
-| channel_64 | cg_mixer_64 | the same at 64 GHz with the LO at 21.25 GHz | 3 | 361 s | 1002 s |
+| channel | channel_typical, cg_mixer, vce_max, power, vbc_max, channel_if_cm | sustrio on transistors, -40 dBm at 60.25 GHz and a 0 dBm 20 GHz LO from ground-referenced 50 ohm sources, 22 ns; DFT of the last 8 ns at 250 MHz by `scripts/measure.py`, which also takes every HBT's extremes | 3 | 166 s | 447 s |
+| channel_57 | cg_mixer_57 | the same at 57.25 GHz with the LO at 19 GHz | 3 | 154 s | 416 s |
+| channel_64 | cg_mixer_64 | the same at 64 GHz with the LO at 21.25 GHz | 3 | 156 s | 443 s |
 | channel_lo3 | none | the same at 60.25 GHz with the 20 GHz at -3 dBm | not run by signoff | | |
-| lochain | hrr2, hrr2_mismatch, hrr1, lo_spur, lo_level | lo_chain with its coils and the level loop, the mixer's LO port and the detector as load, 24 ns; DC operating point and extremes of every HBT in the log | 23 | 201 s | 3514 s |
-| lochain_low | lo_level_low, lo_loop_range_low | the same at 19.08 GHz | 3 | 171 s | 472 s |
-| lochain_high | lo_level_high, lo_loop_range_high | the same at 21.33 GHz | 3 | 178 s | 484 s |
-| lochain_high_weak | lo_level_high_weak | the same at 21.33 GHz with the 20 GHz at -3 dBm | 3 | 173 s | 482 s |
-| lo_loop_step | lo_loop_overshoot, lo_loop_settle | the LO chain and loop at 20 GHz, a 10 uA step into the loop's reference at 16 ns | 3 | 299 s | 767 s |
-| lo_loop_startup | lo_loop_startup | two 40 ns pull-ins at 60 GHz steps, from the state without LO and from a discharged integrator with the LO present | 3 | 546 s | 1425 s |
-| lo_screen | lo_screen | the LO chain, loop, detector, mixer and bias, 24 ns with the 20 GHz and 2 us without it; vcc current of each | 3 | 155 s | 408 s |
-| bias_loops | trip_regulator, loamp_regulator | the LO chain at its DC bias, 20 uA load steps on the tripler's pair bias and the LO amplifier's base bias | 3 | 17 s | 50 s |
-| bias_startup | bias start-up, ringing and draw rows | the bias block on its block loads after a 1 ns vcc step and 1 us and 1 ms ramps | 3 | 16 s | 45 s |
-| lna | lna_nf, lna_s11 | lna with the mixer as load: .ac from 57 to 64 GHz with S11, .noise and a compression sweep | 3 | 80 s | 207 s |
+| lochain | hrr2, hrr2_mismatch, hrr1, lo_spur, lo_level | lo_chain with its coils and the level loop, the mixer's LO port and the detector as load, 24 ns; DC operating point and extremes of every HBT in the log | 23 | 85 s | 1648 s |
+| lochain_low | lo_level_low, lo_loop_range_low | the same at 19.08 GHz | 3 | 79 s | 222 s |
+| lochain_high | lo_level_high, lo_loop_range_high | the same at 21.33 GHz | 3 | 79 s | 228 s |
+| lochain_high_weak | lo_level_high_weak | the same at 21.33 GHz with the 20 GHz at -3 dBm | 3 | 80 s | 228 s |
+| lo_loop_step | lo_loop_overshoot, lo_loop_settle | the LO chain and loop at 20 GHz, a 10 uA step into the loop's reference at 16 ns | 3 | 140 s | 368 s |
+| lo_loop_startup | lo_loop_startup | two 40 ns pull-ins at 60 GHz steps, from the state without LO and from a discharged integrator with the LO present | 3 | 274 s | 714 s |
+| lo_screen | lo_screen | the LO chain, loop, detector, mixer and bias, 24 ns with the 20 GHz and 2 us without it; vcc current of each | 3 | 80 s | 212 s |
+| bias_loops | trip_regulator, loamp_regulator | the LO chain at its DC bias, 20 uA load steps on the tripler's pair bias and the LO amplifier's base bias | 3 | 9 s | 27 s |
+| bias_startup | bias start-up, ringing and draw rows | the bias block on its block loads after a 1 ns vcc step and 1 us and 1 ms ramps | 3 | 9 s | 26 s |
+| lna | lna_nf, lna_s11 | lna with the mixer as load: .ac from 57 to 64 GHz with S11, .noise and a compression sweep | 3 | 37 s | 102 s |
 | mixer | none | mixer through the LNA at -27 dBm, 10 ns, conversion gain and compression | not run by signoff | | |
-| ifamp | ifamp_hd3 | ifamp from the mixer's output impedance at the settled gate level, 2 MHz at 0.8 Vpp past the precharge, and the 20 MHz gain | 3 | 68 s | 185 s |
+| ifamp | ifamp_hd3 | ifamp from the mixer's output impedance at the settled gate level, 2 MHz at 0.8 Vpp past the precharge, and the 20 MHz gain | 3 | 33 s | 93 s |
 | ifamp_noise | none | .noise of the OTA in its feedback network at the settled gate level | not run by signoff | | |
-| ifamp_loop | ifamp_pm, cmfb_pm, ifamp_tail_margin | differential and common-mode loop gain of ota and ifamp_fb at the settled gate level, and the tail sink's headroom | 3 | 4 s | 10 s |
-| ifamp_startup | ifamp_startup, ifamp_startup_vcc_last, ifamp_startup_mismatch | 1 us ramp of vdd_if with vcc up, and a run with vcc ramped last | 13 | 16 s | 183 s |
-| ifamp_vccramp | ifamp_vccramp | vcc ramped over 1 ms with vdd_if up, vcc_ok raised at 95% | 3 | 15 s | 44 s |
-| ifamp_settle | ifamp_settle | 20 ms idle after power-up, then 2 MHz gain | 3 | 10 s | 28 s |
-| ifamp_recovery | ifamp_recovery_gain, ifamp_recovery_cm | a 0.15 V echo a side for 10 us at the mixer output and a 5% vcc step, with a 2 MHz pilot | 3 | 84 s | 234 s |
-| ifamp_servo | ifamp_servo_overshoot, ifamp_servo_settle | a 100 pA leakage step out of each gate after the servo has settled, against a run without it | 3 | 20 s | 56 s |
-| ifamp_tone | tone_gain | 1 MHz tester tone through the closed test switch | 3 | 22 s | 61 s |
-| detector | detector | LO port at 0.1 and 0.2 V peak a side through a tank tuned to gnd, mixer attached, det through the closed test switch to the 1 Mohm and 20 pF meter started at its settled level, 6 ns a level | 3 | 56 s | 162 s |
-| testmode | testmode_tone_gain, testmode_atest | sustrio in test mode with the LO off, the test port's RTL in Icarus through d_cosim loading 1010_0011 at 10 MHz, tone and atest read 0.1 ms later | 3 | 47 s | 137 s |
-| model | channel_cg, ip1db | `scripts/model.py model`: block runs of lna, mixer (four drives), lo_chain with the loop, ifamp, detector and both switches, the fit, then the Verilog-A channel at a 20 MHz IF, a drive sweep and the IF amplifier model's .ac | 3 | 434 s | 1221 s |
-| agreement | model_agreement, compression_agreement | the same block runs and model at a 250 MHz IF, and the channel deck on transistors at -40, -27 and -23 dBm, 6 ns each with the loop started where the block run left it | 3 | 710 s | 1906 s |
-| logic | logic_bench | the block runs at tt, a model run with the controls forced, and the RTL through d_cosim around the model for nine commands | 1 | 306 s | 306 s |
+| ifamp_loop | ifamp_pm, cmfb_pm, ifamp_tail_margin | differential and common-mode loop gain of ota and ifamp_fb at the settled gate level, and the tail sink's headroom | 3 | 2 s | 5 s |
+| ifamp_startup | ifamp_startup, ifamp_startup_vcc_last, ifamp_startup_mismatch | 1 us ramp of vdd_if with vcc up, and a run with vcc ramped last | 13 | 7 s | 91 s |
+| ifamp_vccramp | ifamp_vccramp | vcc ramped over 1 ms with vdd_if up, vcc_ok raised at 95% | 3 | 7 s | 21 s |
+| ifamp_settle | ifamp_settle | 20 ms idle after power-up, then 2 MHz gain | 3 | 5 s | 15 s |
+| ifamp_recovery | ifamp_recovery_gain, ifamp_recovery_cm | a 0.15 V echo a side for 10 us at the mixer output and a 5% vcc step, with a 2 MHz pilot | 3 | 45 s | 127 s |
+| ifamp_servo | ifamp_servo_overshoot, ifamp_servo_settle | a 100 pA leakage step out of each gate after the servo has settled, against a run without it | 3 | 10 s | 29 s |
+| ifamp_tone | tone_gain | 1 MHz tester tone through the closed test switch | 3 | 10 s | 30 s |
+| detector | detector | LO port at 0.085 and 0.17 V peak a side through a tank tuned to gnd, mixer attached, det through the closed test switch to the 1 Mohm and 20 pF meter started at its settled level, 6 ns a level, at both ends of vcc and of temperature at each corner | 12 | 30 s | 327 s |
+| testmode | testmode_tone_gain, testmode_atest | sustrio in test mode with the LO off, the test port's RTL in Icarus through d_cosim loading 1010_0011 at 10 MHz, tone and atest read 0.1 ms later | 3 | 24 s | 72 s |
+| model | channel_cg, ip1db | `scripts/model.py model`: block runs of lna, mixer (four drives), lo_chain with the loop, ifamp, detector and both switches, the fit, then the Verilog-A channel at a 20 MHz IF, a drive sweep and the IF amplifier model's .ac | 3 | 194 s | 536 s |
+| agreement | model_agreement, compression_agreement | the same block runs and model at a 250 MHz IF, and the channel deck on transistors at -40, -27 and -23 dBm, 6 ns each with the loop started where the block run left it | 3 | 303 s | 823 s |
+| logic | logic_bench | the block runs at tt, a model run with the controls forced, and the RTL through d_cosim around the model for nine commands | 1 | 144 s | 144 s |
 | reset | logic_reset | `benches/test_port_reset.sv` in Icarus, 26 checks after reset | 1 | 0 s | 0 s |
-| flow | flow_routed, flow_setup, flow_hold | `scripts/flow.py`: the kit's OpenROAD flow, fill, the platform's full KLayout deck and OpenROAD timing at the slow and fast corners | 1 | 199 s | 199 s |
+| flow | flow_routed, flow_setup, flow_hold | `scripts/flow.py`: the kit's OpenROAD flow, fill, the platform's full KLayout deck and OpenROAD timing at the slow and fast corners | 1 | 99 s | 99 s |
 
 Five faults are planted in copies of the project by the [[fault]] entries: the OTA's Miller capacitors drawn at a tenth of their area (`tests/faults/miller_cap_tenth.patch`, caught by ifamp_pm), the IF amplifier's input and feedback capacitors swapped (`tests/faults/if_caps_swapped.patch`, caught by channel_cg through the ifamp block run that feeds the model), the test port's key compared on bits 3:0 (`tests/faults/key_wrong_bits.patch`, caught by logic_bench and, built into the RTL of the test-mode run, by testmode_tone_gain) an off-by-one in the layout script's pair placement (`tests/faults/row_half_off_by_one.patch`, caught by LVS), and the LO amplifier's tail resistor drawn at half its width in the layout script and the schematic (`tests/faults/loamp_tail_half.patch`, caught by lo_screen through the extracted cell).
 
