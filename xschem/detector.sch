@@ -81,9 +81,9 @@ T {sense is 0.66 of hold,} 420 215 0 0 0.2 0.2 {}
 T {the loop's level} 420 235 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 460 170 0 0 {name=XCW1 model=cparasitic C=10f spiceprefix=X}
 T {wire} 475 160 0 0 0.2 0.2 {}
-T {no ripple capacitor on det:
-it would slow the sense tap
-that the loop reads} 220 130 0 0 0.2 0.2 {}
+T {no ripple capacitor
+on det: it would slow
+the loop's sense tap} 200 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 680 250 0 0 {name=XC2 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 T {0.2 pF, as the} 695 285 0 0 0.2 0.2 {}
 T {replica's filter} 695 300 0 0 0.2 0.2 {}
