@@ -29,10 +29,10 @@ N 560 0 560 30 {lab=hold}
 N 560 90 560 120 {lab=det}
 N 560 180 560 210 {lab=sense}
 N 560 270 560 330 {lab=gnd}
-N 460 105 560 105 {lab=det}
+N 400 105 560 105 {lab=det}
 N 560 105 860 105 {lab=det}
-N 460 105 460 140 {lab=det}
-N 460 200 460 330 {lab=gnd}
+N 400 105 400 140 {lab=det}
+N 400 200 400 330 {lab=gnd}
 N 560 195 860 195 {lab=sense}
 N 680 195 680 220 {lab=sense}
 N 680 280 680 330 {lab=gnd}
@@ -72,18 +72,18 @@ T {matches the
 replica resistor} 15 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 560 60 0 0 {name=XR3 w=1e-6 l=3.85e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {det is 0.76 of hold,
-for the test step} 580 25 0 0 0.2 0.2 {}
+for the test step} 440 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 560 150 0 0 {name=XR5 w=1e-6 l=1.58e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {XR3 and XR5 together} 580 125 0 0 0.2 0.2 {}
-T {match the replica's top} 580 145 0 0 0.2 0.2 {}
+T {split as the
+replica's top} 450 125 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 560 240 0 0 {name=XR4 w=1e-6 l=11.06e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {sense is 0.66 of hold,} 420 215 0 0 0.2 0.2 {}
-T {the loop's level} 420 235 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 460 170 0 0 {name=XCW1 model=cparasitic C=10f spiceprefix=X}
-T {wire} 475 160 0 0 0.2 0.2 {}
+T {sense is 0.66 of hold,
+the loop's level} 425 225 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 170 0 0 {name=XCW1 model=cparasitic C=10f spiceprefix=X}
+T {wire} 330 160 0 0 0.2 0.2 {}
 T {no ripple capacitor
 on det: it would slow
-the loop's sense tap} 200 150 0 0 0.2 0.2 {}
+the loop's sense tap} 180 235 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 680 250 0 0 {name=XC2 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 T {0.2 pF, as the} 695 285 0 0 0.2 0.2 {}
 T {replica's filter} 695 300 0 0 0.2 0.2 {}
